@@ -1,0 +1,79 @@
+* conv16.sp: 16 conversions of a one-cycle coherent sine, whole converter
+*
+* The figures come from benches/conv16_post.py, which reads conv16.dat. The
+* ideal code of each sample is taken from the pin voltages at the instant the
+* top-plate switch gate crosses mid-rail, measured in this run.
+
+.include pins.sp
+.include ../spice/lt_adc.sp
+
+.param fs_mhz = 10
+.param per    = '1u/fs_mhz'
+.param fin    = '1/(16*per)'
+.param amp    = 0.7552
+.param phase  = 11.25
+
+* ---------------------------------------------------------------------------
+* Supplies, inputs and loads
+* ---------------------------------------------------------------------------
+xpvdd  vdd  lt_pin_supply volts={vdd}
+xpvss  vss  lt_pin_supply volts=0
+xpvref vref lt_pin_supply volts={vref}
+
+vsp srcp 0 sin(0.8 {amp}  {fin} 0 0 {phase})
+vsn srcn 0 sin(0.8 {-amp} {fin} 0 0 {phase})
+xpinp srcp vinp lt_pin_analog
+xpinn srcn vinn lt_pin_analog
+
+* SAMPLE high for the first quarter of each period; RST_N released at 5 ns
+vsmp smp_src 0 pulse({vdd} 0 {0.25*per} 200p 200p {0.75*per - 200p} {per})
+xpsmp smp_src sample vdd vss lt_pin_logic
+vrst rst_src 0 pwl(0 0 5n 0 5.2n {vdd})
+xprst rst_src rst_n vdd vss lt_pin_logic
+
+xadc vdd vss vref vinp vinn sample rst_n d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 done late lt_adc
+xl9 d9 lt_pin_load
+xl8 d8 lt_pin_load
+xl7 d7 lt_pin_load
+xl6 d6 lt_pin_load
+xl5 d5 lt_pin_load
+xl4 d4 lt_pin_load
+xl3 d3 lt_pin_load
+xl2 d2 lt_pin_load
+xl1 d1 lt_pin_load
+xl0 d0 lt_pin_load
+xldn done lt_pin_load
+xllt late lt_pin_load
+
+* ---------------------------------------------------------------------------
+* Run: 16 conversions at 10 MS/s and the tracking phase after the last
+* ---------------------------------------------------------------------------
+* The analysis is started from .control only, because ngspice in batch mode
+* runs a deck's .tran again after its .control. Control lines take no
+* parameters, so the stop time is that of 10 MS/s; at 12.5 MS/s the post
+* script reads the first 16 conversions of the longer run.
+.save v(smp_src) v(vinp) v(vinn) v(sample) v(done) v(late) v(vdd) v(vss) v(vref)
++ v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
++ v(xadc.xsamp.top_on) v(xadc.clkc) v(xadc.vck) v(xadc.vdec)
++ v(xadc.cp9) v(xadc.cp8) v(xadc.cp7) v(xadc.cp6) v(xadc.cp5) v(xadc.cp4) v(xadc.cp3) v(xadc.cp2) v(xadc.cp1) v(xadc.cp0)
++ v(xadc.cn9) v(xadc.cn8) v(xadc.cn7) v(xadc.cn6) v(xadc.cn5) v(xadc.cn4) v(xadc.cn3) v(xadc.cn2) v(xadc.cn1) v(xadc.cn0)
++ v(xadc.botp9) v(xadc.botp8) v(xadc.botp7) v(xadc.botp6) v(xadc.botp5) v(xadc.botp4) v(xadc.botp3) v(xadc.botp2) v(xadc.botp1) v(xadc.botp0)
++ v(xadc.botn9) v(xadc.botn8) v(xadc.botn7) v(xadc.botn6) v(xadc.botn5) v(xadc.botn4) v(xadc.botn3) v(xadc.botn2) v(xadc.botn1) v(xadc.botn0)
+
+* KLU factors this large matrix faster than the default solver
+.option klu
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 0.1n 1631n
+wrdata conv16.dat v(smp_src) v(vinp) v(vinn) v(sample) v(done) v(late) v(vdd) v(vss) v(vref)
++ v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
++ v(xadc.xsamp.top_on) v(xadc.clkc) v(xadc.vck) v(xadc.vdec)
++ v(xadc.cp9) v(xadc.cp8) v(xadc.cp7) v(xadc.cp6) v(xadc.cp5) v(xadc.cp4) v(xadc.cp3) v(xadc.cp2) v(xadc.cp1) v(xadc.cp0)
++ v(xadc.cn9) v(xadc.cn8) v(xadc.cn7) v(xadc.cn6) v(xadc.cn5) v(xadc.cn4) v(xadc.cn3) v(xadc.cn2) v(xadc.cn1) v(xadc.cn0)
++ v(xadc.botp9) v(xadc.botp8) v(xadc.botp7) v(xadc.botp6) v(xadc.botp5) v(xadc.botp4) v(xadc.botp3) v(xadc.botp2) v(xadc.botp1) v(xadc.botp0)
++ v(xadc.botn9) v(xadc.botn8) v(xadc.botn7) v(xadc.botn6) v(xadc.botn5) v(xadc.botn4) v(xadc.botn3) v(xadc.botn2) v(xadc.botn1) v(xadc.botn0)
+echo "conv16 record written"
+.endc
+.end

@@ -1,0 +1,111 @@
+=================================
+lizard-tick design notes
+=================================
+
+Each entry records a failure met while the first transistor-level converter
+was brought up, with its cause and the fix now in the sources.
+
+1. Circuit
+==========
+
+1.1 Decoupling MOS with its gate on ground
+------------------------------------------
+The on-chip VREF and VDD decaps were written with the kit's port order read
+as gate first, so each nfet_01v8 had its drain on the rail and its gate on
+vss. An AC check of one device (w=500, l=20) gave 0.18 pF of junction
+capacitance instead of 78 pF of gate capacitance. The instances now put the
+rail on the gate (d g s b = vss rail vss vss).
+
+1.2 Decision pulled toward the previous one
+-------------------------------------------
+The NAND SR latch that makes dec loaded outp and outn differently depending
+on the stored value, and both the +1 mV and the -1 mV decisions came out
+wrong at tt. Moving the comparator outputs to the grounded NMOS inputs of the
+NANDs still failed once the PMOS were widened, through their drain overlap
+capacitance. Each comparator output now drives an inverter of its own, so the
+load does not depend on dec, and a dummy NAND balances the valid gate.
+
+1.3 Delay growing from cycle to cycle
+-------------------------------------
+The starving mirror of lt_delay hung on the beta-multiplier node, which
+recovers slowly from the gate-charge kick of each stage, so the delay grew
+from 1.94 to 2.18 ns over three bit cycles. The starving mirror now has its
+own diode branch (xbp3, xbn3).
+
+1.4 Bias start-up too slow at the slow corners
+----------------------------------------------
+The start-up pull-up was strong enough to keep injecting current at ss_hot,
+and the bias PMOS mirror had no headroom at ss_cold (pbias at 0.29 V, the
+NMOS pair in triode), so the bias settled in about 1150 ns at both. The
+pull-up is now three L = 8 um PMOS in series (about 0.3 uA) against a wider
+clamp, and the PMOS mirror is W = 4 um, L = 0.5 um. A W = 0.42 um, L = 20 um
+pfet fails the model's own check at ss (negative pclm), which ngspice hides
+under ng_nomodcheck, so long devices are split into L = 8 um pieces. Simple
+references gated by VDD were tried first and settle in 1.2 to 1.3 us,
+because the board RC of the pin model lags the supply ramp by 0.18 V.
+
+1.5 dec setup at the controller longer than the clock path
+----------------------------------------------------------
+With valid reaching the controller clock through four buf_2, dec led the
+clock by about 0.3 ns at tt, while the synthesised controller needed 0.52 ns
+at tt and 1.32 ns at ss_n40C_1v60. The next-state logic is now written as one
+multiplexer on dec for each DAC register, which cut the need to 0.38 ns and
+0.94 ns, and the clock path is buf_2, dlygate4sd3_1, dlygate4sd1_1 and buf_2.
+The longer clock path adds to every bit cycle, so the delay cell has to
+cover it.
+
+1.6 Controller output flops
+---------------------------
+ABC neither sized nor buffered without a constraint file, so the late select
+drove eleven loads with a 0.9 ns edge. Synthesis now gets the port drive and
+load through -constr. The C9 set flops showed a 1.68 ns rising output at
+ss_cold; that rise happens only through the SAMPLE clear, so it is a false
+path for valid, and the DAC flops are mapped to the _2 size.
+
+1.7 One output register for two clocks
+--------------------------------------
+A dout register loaded both on the tenth valid edge and on a cutting SAMPLE
+edge always races against the signal that clocks it. The controller keeps
+two words, one per clock, and dout multiplexes them. The SAMPLE word reloads
+on every SAMPLE rise and the valid word copies it on the first decision, so
+the multiplexer only switches between equal words and dout cannot glitch.
+
+2. Benches and measurement
+==========================
+
+2.1 Analysis run twice
+----------------------
+In batch mode ngspice runs the analyses of a deck after its .control block,
+so a deck with both .tran and a tran command in .control simulated twice.
+The converter benches start the analysis from .control only.
+
+2.2 Simulation time of a conversion
+-----------------------------------
+The first whole-converter runs took about 27 s of CPU for each conversion.
+The decaps were written as ten devices a side, the DAC outputs drove buf_2
+cells and the default solver was used. Writing each decap as one kit device
+with m=, buffering the DAC controls with buf_1 and using KLU in the converter
+benches brought it to about 15 s. The first cut still misses the budget of
+10 s (doc/design_review.rst, F7).
+
+2.3 A condition that the sign-off could not see
+-----------------------------------------------
+The conv16 deck used fs_mhz only inside a quoted expression with spaces,
+which the sign-off's check for the use of a row's condition does not read,
+and the run was refused. The expression is now written without spaces.
+
+2.4 Logic power from a partial dump
+-----------------------------------
+OpenSTA's VCD reader annotated only the 36 ports when the dump stopped at the
+netlist's own level, and it took the clock activity from the SDC period. The
+dump now reaches the cell pins (715 annotated, and an unannotated pin fails),
+and each clock period is the record length divided by its rising edges.
+
+2.5 Measurement details
+-----------------------
+A port of a subcircuit takes its parent's net name, so only inner nets are
+probed as v(xname.net). The fitted offset is referred to mid-scale, because
+at code 0 a small gain error is multiplied by 511. Test ramps use uneven
+fractions of an LSB so that samples do not sit on code thresholds, and SNDR
+against theory is checked on 4096 samples, because 64 samples spread from
+60.3 to 63.8 dB with phase.
