@@ -70,6 +70,24 @@ two words, one per clock, and dout multiplexes them. The SAMPLE word reloads
 on every SAMPLE rise and the valid word copies it on the first decision, so
 the multiplexer only switches between equal words and dout cannot glitch.
 
+1.8 Delay cell reset too weak for a longer load
+-----------------------------------------------
+The first converter runs left the DAC 0.8 to 1.2 LSB short of settled at the
+larger steps at tt, because the loop also carries the controller clock path
+and the clock-to-DAC delay. The delay load went from six to ten MIM units,
+which brought the residue to 0.08 LSB at tt. With ten units the 1 um reset
+PMOS of each starved stage no longer recovered within the valid pulse at
+ss_cold, clkc fired twice in each bit cycle and the controller took 16 to 20
+decisions a conversion. Both reset PMOS are now 3 um wide.
+
+1.9 Sampling instant at ss_cold
+-------------------------------
+conv16 at ss_cold misses its 2 LSB bound by 0.17 LSB, with an error that
+follows the input's slope. The sampled instant lags the mid-rail crossing of
+the top-switch gate by about 1 ns there, from the tracking time constant of
+the input gates and the slow top-switch gate edge. It is open in
+signoff/pending.
+
 2. Benches and measurement
 ==========================
 
@@ -85,8 +103,10 @@ The first whole-converter runs took about 27 s of CPU for each conversion.
 The decaps were written as ten devices a side, the DAC outputs drove buf_2
 cells and the default solver was used. Writing each decap as one kit device
 with m=, buffering the DAC controls with buf_1 and using KLU in the converter
-benches brought it to about 15 s. The first cut still misses the budget of
-10 s (doc/design_review.rst, F7).
+benches brought a run of 3.3 conversions at tt, alone on the machine, to
+about 15 s a conversion. The CI run, with the eight chunks of sine64 beside
+the corner runs on 8 cores, measured 25.6 s. Both miss the budget of 10 s
+(doc/design_review.rst, F7).
 
 2.3 A condition that the sign-off could not see
 -----------------------------------------------

@@ -33,12 +33,35 @@ word.
 
 ## Results
 
-The table below gives the first cut's figures. Every figure comes from the
-run named in its row. "Transistors" means every analog block as a
-hand-written SPICE schematic with junction areas and estimated wire loads;
-no block is drawn or extracted yet.
+The table below gives the first cut's figures. "Transistors" means every
+analog block as a SPICE schematic of kit devices with junction areas and
+estimated wire loads, and the controller in d_cosim. No block is drawn or
+extracted yet, so rows that the specification states with the extracted core
+are met or missed on the schematic only. All figures are from one run of
+`.ci/run` in a clean clone of commit 212cf13 (`signoff run signoff/lizard-
+tick.toml`, whose spec/table.md and bench logs they are copied from). The
+worst corner is named where a row runs at all four.
 
-RESULTS_TABLE
+| figure | limit | value | where | source |
+|---|---|---|---|---|
+| SNDR, 64-sample sine at 2.03 MHz, -0.5 dBFS | at least 55 dB | 61.6 dB | tt | transistors |
+| missing bits, same record | 0 | 0 | tt | transistors |
+| power at 10 MS/s (VDD 0.176, VREF 0.050, logic 0.198 mW) | at most 1.7 mW | 0.425 mW | tt | transistors, logic from OpenSTA |
+| conversion time, worst of 16 | at most 70 ns | 40.7 ns at tt, 70.19 ns | ss_cold | transistors, missed |
+| error after best-fit offset and gain, worst of 16 | at most 2 LSB | 1.00 LSB at tt, 2.17 LSB | ss_cold | transistors, missed |
+| same at 12.5 MS/s (stretch) | at most 2 LSB | 1.16 LSB at tt, 3.74 LSB | ss_cold | transistors, missed |
+| comparator decision at 1 mV | at most 2 ns | 0.84 ns | ss_cold | transistors |
+| comparator input-referred noise, .noise estimate | at most 1 mV | 0.44 mV | ss_hot | transistors, estimate |
+| delay-cell bias start-up after a 10 us ramp | at most 1000 ns | 604 ns | ss_cold | transistors |
+| reference error at a decision | at most 0.25 LSB | 0.061 LSB | ff_cold | transistors |
+| DAC settling residue at a decision | at most 0.25 LSB | 0.18 LSB | ff_cold | transistors |
+| dec lead less the controller's dec setup | at least 0 ns | +0.06 ns at tt, -0.61 ns | ss_cold | transistors and STA, missed |
+| top plates over both SAMPLE edges near Nyquist | -0.3 V to 2.0 V | 0.085 V to 1.74 V | ss_cold, ss_hot | transistors |
+| input gate and driver conducting together | 0 ns | 0 ns | all | transistors |
+| CPU per simulated conversion (budget 10 s) | | 25.6 s | tt | sine64, eight chunk runs beside the corner runs on 8 cores |
+| CI wall time (aim 30 min) | | 884 s | | .ci/run |
+
+![Spectrum of the 64-sample record at tt, from the same run](doc/sine64_spectrum.png)
 
 Rows that are not met, and parts of the specification that are not built
 yet, are listed in signoff/pending with their reasons and figures.
