@@ -103,8 +103,8 @@ The first whole-converter runs took about 27 s of CPU for each conversion.
 The decaps were written as ten devices a side, the DAC outputs drove buf_2
 cells and the default solver was used. Writing each decap as one kit device
 with m=, buffering the DAC controls with buf_1 and using KLU in the converter
-benches brought a run of 3.3 conversions at tt, alone on the machine, to
-about 15 s a conversion. The CI run, with the eight chunks of sine64 beside
+benches brought a development run of 3.3 conversions at tt to about 15 s a
+conversion, with other simulations sharing the machine. The CI run, with the eight chunks of sine64 beside
 the corner runs on 8 cores, measured 25.6 s. Both miss the budget of 10 s
 (doc/design_review.rst, F7).
 
