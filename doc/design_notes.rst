@@ -83,9 +83,10 @@ decisions a conversion. Both reset PMOS are now 3 um wide.
 1.9 Sampling instant at ss_cold
 -------------------------------
 conv16 at ss_cold misses its 2 LSB bound by 0.17 LSB, with an error that
-follows the input's slope. The sampled instant lags the mid-rail crossing of
-the top-switch gate by about 1 ns there, from the tracking time constant of
-the input gates and the slow top-switch gate edge. It is open in
+follows the input's slope. Its size fits a sampling instant about 1 ns away
+from the mid-rail crossing of the top-switch gate, where the ideal code is
+taken. The tracking time constant of the input gates and the slow top-switch
+gate edge are the likely causes; no run has separated them yet. It is open in
 signoff/pending.
 
 2. Benches and measurement
@@ -104,9 +105,9 @@ The decaps were written as ten devices a side, the DAC outputs drove buf_2
 cells and the default solver was used. Writing each decap as one kit device
 with m=, buffering the DAC controls with buf_1 and using KLU in the converter
 benches brought a development run of 3.3 conversions at tt to about 15 s a
-conversion, with other simulations sharing the machine. The CI run, with the eight chunks of sine64 beside
-the corner runs on 8 cores, measured 25.6 s. Both miss the budget of 10 s
-(doc/design_review.rst, F7).
+conversion, with other simulations sharing the machine. The CI run, with the
+eight chunks of sine64 beside the corner runs on 8 cores, measured 25.6 s.
+Both miss the budget of 10 s (doc/design_review.rst, F7).
 
 2.3 A condition that the sign-off could not see
 -----------------------------------------------

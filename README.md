@@ -38,9 +38,9 @@ analog block as a SPICE schematic of kit devices with junction areas and
 estimated wire loads, and the controller in d_cosim. No block is drawn or
 extracted yet, so rows that the specification states with the extracted core
 are met or missed on the schematic only. All figures are from one run of
-`.ci/run` in a clean clone of commit 212cf13 (`signoff run signoff/lizard-
-tick.toml`, whose spec/table.md and bench logs they are copied from). The
-worst corner is named where a row runs at all four.
+`.ci/run` in a clean clone of commit 212cf13 (`signoff run
+signoff/lizard-tick.toml`, whose spec/table.md and bench logs they are
+copied from). The worst corner is named where a row runs at all four.
 
 | figure | limit | value | where | source |
 |---|---|---|---|---|
