@@ -5,9 +5,11 @@ module lt_sar (
     input  logic       rst_n,
     input  logic       sample,
     input  logic       dec,
+    input  logic       dec_b,
     input  logic       valid,
     output logic       late,
     output logic       done,
+    output logic       step,
     output logic [9:0] dout,
     output logic [9:0] dac_n,
     output logic [9:0] dac_p
@@ -16,7 +18,7 @@ module lt_sar (
     localparam logic [9:0] START = 10'b10_0000_0000;
 
     logic       clear;
-    logic [9:1] trial;
+    logic [9:0] select;
     logic       first;
     logic       last;
     logic [9:0] pick;
@@ -26,20 +28,22 @@ module lt_sar (
     logic [9:0] word_cut;
     logic       mark_done;
     logic       mark_cut;
+    (* keep *) logic load_lsb;
+    (* keep *) logic hold_lsb;
 
     assign clear = sample | ~rst_n;
 
     // Position in the conversion
-    // The bit under test is at VREF on both sides and a decided bit on one
-    // side only, so the DAC registers double as the step counter. C0 is set
-    // on one side after the ninth decision.
-    assign trial = dac_p[9:1] & dac_n[9:1];
-    assign first = trial[9];
-    assign last  = dac_p[0] | dac_n[0];
+    // A one-hot register marks the decision in progress, select[9] the first
+    // and select[0] the tenth. Being a register, it reaches every DAC
+    // multiplexer long before dec does, so dec passes one multiplexer only.
+    assign first = select[9];
+    assign last  = select[0];
 
     // DAC move for this decision
-    assign pick = last ? '0 : {trial[9:2], 1'b0, trial[1]};
-    assign arm  = last ? '0 : {1'b0, trial[9:2], 1'b0};
+    // The ninth decision leaves C1 at VREF on both sides and sets C0 on one.
+    assign pick = {select[9:2], 1'b0, select[1]};
+    assign arm  = {1'b0, select[9:2], 1'b0};
 
     // SAR register value, undecided bits at their trial value
     assign guess = last ? {dac_p[9:2], dac_p[0], 1'b1} : dac_p;
@@ -47,15 +51,19 @@ module lt_sar (
     // Bit cycle
     always_ff @(posedge valid or posedge clear) begin
         if (clear) begin
-            dac_p <= START;
-            dac_n <= START;
-            done  <= 1'b0;
+            select <= START;
+            dac_p  <= START;
+            dac_n  <= START;
+            done   <= 1'b0;
+            step   <= 1'b0;
         end else begin
             for (int i = 0; i < 10; i++) begin
-                dac_p[i] <= pick[i] ? dec  : dac_p[i] | arm[i];
-                dac_n[i] <= pick[i] ? ~dec : dac_n[i] | arm[i];
+                dac_p[i] <= pick[i] ? dec   : dac_p[i] | arm[i];
+                dac_n[i] <= pick[i] ? dec_b : dac_n[i] | arm[i];
             end
-            done  <= last;
+            select <= last ? select : select >> 1;
+            done   <= done | last;
+            step   <= ~step;
         end
     end
 
@@ -65,13 +73,25 @@ module lt_sar (
     // whenever late changes and the select cannot glitch dout.
     always_ff @(posedge valid or negedge rst_n) begin
         if (!rst_n) begin
-            word_done <= '0;
-            mark_done <= 1'b0;
+            word_done[9:1] <= '0;
+            mark_done      <= 1'b0;
         end else if (first) begin
-            word_done <= word_cut;
-        end else if (last && !done) begin
-            word_done <= {dac_p[9:2], dac_p[0], dec};
-            mark_done <= mark_cut;
+            word_done[9:1] <= word_cut[9:1];
+        end else if (load_lsb) begin
+            word_done[9:1] <= {dac_p[9:2], dac_p[0]};
+            mark_done      <= mark_cut;
+        end
+    end
+
+    // The tenth decision reaches its register through one multiplexer
+    assign load_lsb = last & ~done;
+    assign hold_lsb = first ? word_cut[0] : word_done[0];
+
+    always_ff @(posedge valid or negedge rst_n) begin
+        if (!rst_n) begin
+            word_done[0] <= 1'b0;
+        end else begin
+            word_done[0] <= load_lsb ? dec : hold_lsb;
         end
     end
 

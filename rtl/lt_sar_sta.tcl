@@ -56,13 +56,15 @@ create_clock -name sample -period 100.0   [get_ports sample]
 set_clock_groups -asynchronous -group valid -group sample
 set_propagated_clock [all_clocks]
 
-# Every input comes from a buf_2 and every output drives a buf_1
+# Every input comes from a buf_2, valid from a clkbuf_8 that drives the
+# register clocks, and every output drives a buf_1
 set buffer_pin [get_lib_pins */sky130_fd_sc_hd__buf_1/A]
 set load [number [get_property $buffer_pin capacitance] "buf_1 input capacitance"]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
+set_driving_cell -lib_cell sky130_fd_sc_hd__clkbuf_8 -pin X [get_ports valid]
 set_load $load [all_outputs]
 
-set_input_delay  0 -clock valid [get_ports dec]
+set_input_delay  0 -clock valid [get_ports {dec dec_b}]
 set_output_delay 0 -clock valid [all_outputs]
 set_false_path -from [get_ports rst_n]
 
@@ -100,29 +102,35 @@ proc worst_slack {from delay} {
     return $worst
 }
 
-set outputs  [get_ports {dac_p[*] dac_n[*] done dout[*] late}]
-set dac_ends [get_ports {dac_p[*] dac_n[*]}]
-if {[llength $outputs] != 32 || [llength $dac_ends] != 20} {
-    fail "expected 32 outputs and 20 DAC outputs, found [llength $outputs] and [llength $dac_ends]"
+set outputs  [get_ports {dac_p[*] dac_n[*] done dout[*] late step}]
+set dac_ends [get_ports {dac_p[*] dac_n[*] step}]
+if {[llength $outputs] != 33 || [llength $dac_ends] != 21} {
+    fail "expected 33 outputs and 21 DAC and step outputs, found [llength $outputs] and [llength $dac_ends]"
 }
 
 set delay     [number [worst_arrival $outputs]  "valid to outputs"]
 set dac_delay [number [worst_arrival $dac_ends] "valid to DAC outputs"]
 
-set transition ""
-foreach port $outputs {
-    foreach property {slew_max_rise slew_max_fall} {
-        set slew [number [get_property $port $property] "[get_full_name $port] $property"]
-        if {$transition eq "" || $slew > $transition} {
-            set transition $slew
+proc worst_transition {ports} {
+    set worst ""
+    foreach port $ports {
+        foreach property {slew_max_rise slew_max_fall} {
+            set slew [number [get_property $port $property] "[get_full_name $port] $property"]
+            if {$worst eq "" || $slew > $worst} {
+                set worst $slew
+            }
         }
     }
+    return $worst
 }
+
+set transition     [worst_transition $outputs]
+set dac_transition [worst_transition $dac_ends]
 
 # With dec at the valid edge, setup slack is the period less the time that
 # dec needs, and hold slack is minus the time it must stay.
-set setup_slack [number [worst_slack [get_ports dec] max] "dec setup slack"]
-set hold_slack  [number [worst_slack [get_ports dec] min] "dec hold slack"]
+set setup_slack [number [worst_slack [get_ports {dec dec_b}] max] "dec setup slack"]
+set hold_slack  [number [worst_slack [get_ports {dec dec_b}] min] "dec hold slack"]
 set dec_setup   [expr {$period - $setup_slack}]
 set dec_hold    [expr {-$hold_slack}]
 
@@ -137,9 +145,9 @@ report_checks -from [get_clocks valid] -to $outputs -path_delay max \
     -fields $fields -digits 4 -format full_clock_expanded
 report_checks -from [get_clocks valid] -to $outputs -path_delay max \
     -group_path_count 100 -endpoint_path_count 1 -format end -digits 4
-report_checks -from [get_ports dec] -path_delay max -fields $fields -digits 4 \
+report_checks -from [get_ports {dec dec_b}] -path_delay max -fields $fields -digits 4 \
     -format full_clock_expanded
-report_checks -from [get_ports dec] -path_delay min -fields $fields -digits 4 \
+report_checks -from [get_ports {dec dec_b}] -path_delay min -fields $fields -digits 4 \
     -format full_clock_expanded
 report_checks -to [get_clocks sample] -path_delay min -fields $fields -digits 4 \
     -format full_clock_expanded
@@ -153,6 +161,7 @@ puts $figures [format "* %s" $lib_corner]
 puts $figures [format ".param sar_delay_%d     = %.4e" $corner [expr {$delay      * 1e-9}]]
 puts $figures [format ".param sar_dac_delay_%d = %.4e" $corner [expr {$dac_delay  * 1e-9}]]
 puts $figures [format ".param sar_trans_%d     = %.4e" $corner [expr {$transition * 1e-9}]]
+puts $figures [format ".param sar_dac_trans_%d = %.4e" $corner [expr {$dac_transition * 1e-9}]]
 puts $figures [format ".param dec_setup_%d     = %.4e" $corner [expr {$dec_setup  * 1e-9}]]
 puts $figures [format ".param dec_hold_%d      = %.4e" $corner [expr {$dec_hold   * 1e-9}]]
 close $figures

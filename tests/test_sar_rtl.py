@@ -90,15 +90,17 @@ SLIPS = {
     "cut word with the last trial bit at 0": (
         "{dac_p[9:2], dac_p[0], 1'b1}", "{dac_p[9:2], dac_p[0], 1'b0}"),
     "late never cleared": (
-        "mark_done <= mark_cut;", "mark_done <= mark_done;"),
+        "mark_done      <= mark_cut;", "mark_done      <= mark_done;"),
     "LSB stored inverted": (
-        "word_done <= {dac_p[9:2], dac_p[0], dec};", "word_done <= {dac_p[9:2], dac_p[0], ~dec};"),
+        "word_done[0] <= load_lsb ? dec : hold_lsb;", "word_done[0] <= load_lsb ? ~dec : hold_lsb;"),
     "n side switched like the p side": (
-        "dac_n[i] <= pick[i] ? ~dec", "dac_n[i] <= pick[i] ? dec"),
+        "dac_n[i] <= pick[i] ? dec_b :", "dac_n[i] <= pick[i] ? dec   :"),
     "done after the ninth decision": (
-        "assign last  = dac_p[0] | dac_n[0];", "assign last  = trial[1];"),
+        "assign last  = select[0];", "assign last  = select[1];"),
     "no copy before the output multiplexer": (
-        "assign first = trial[9];", "assign first = 1'b0;"),
+        "assign first = select[9];", "assign first = 1'b0;"),
+    "step never toggled": (
+        "step   <= ~step;", "step   <= step;"),
 }
 
 
@@ -122,7 +124,7 @@ def test_testbench_catches_a_slip(tmp_path, slip):
 COSIM_DELAY_NS = 0.5
 COSIM_EDGES = ([(30.0 + 5 * k, bit) for k, bit in enumerate([1, 0, 1, 1, 0, 0, 1, 0, 1, 1])]
                + [(130.0 + 5 * k, bit) for k, bit in enumerate([0, 1, 1])])
-OUTPUTS = (["late", "done"] + [f"o{i}" for i in range(9, -1, -1)]
+OUTPUTS = (["step", "late", "done"] + [f"o{i}" for i in range(9, -1, -1)]
            + [f"n{i}" for i in range(9, -1, -1)] + [f"p{i}" for i in range(9, -1, -1)])
 
 
@@ -145,9 +147,10 @@ vrst rst 0 pwl(0 0 1n 0 1.1n 1.8)
 vsam sam 0 pwl({pwl(sample)})
 vval val 0 pwl({pwl(valid)})
 vdec dec 0 pwl({pwl(dec)})
-ain [rst sam dec val] [drst dsam ddec dval] in_bridge
+vdcb decb 0 pwl({pwl([(time, 1 - level) for time, level in dec])})
+ain [rst sam dec decb val] [drst dsam ddec ddecb dval] in_bridge
 .model in_bridge adc_bridge(in_low=0.9 in_high=0.9 rise_delay=1p fall_delay=1p)
-asar [drst dsam ddec dval] [{digital}] sar
+asar [drst dsam ddec ddecb dval] [{digital}] sar
 .model sar d_cosim simulation="{library}" delay={COSIM_DELAY_NS}n
 aout [{digital}] [{analog}] out_bridge
 .model out_bridge dac_bridge(out_low=0 out_high=1 t_rise=20p t_fall=20p)
@@ -164,8 +167,8 @@ def cosim_state(table, time_ns):
     index = int(np.argmin(abs(table[:, 0] - time_ns * 1e-9)))
     levels = (table[index, 1::2] > 0.5).astype(int)
     word = lambda bits: int("".join(map(str, bits)), 2)
-    return {"late": levels[0], "done": levels[1], "dout": word(levels[2:12]),
-            "dac_n": word(levels[12:22]), "dac_p": word(levels[22:32])}
+    return {"step": levels[0], "late": levels[1], "done": levels[2], "dout": word(levels[3:13]),
+            "dac_n": word(levels[13:23]), "dac_p": word(levels[23:33])}
 
 
 def test_cosim_vector_order_and_delay(tmp_path, built):
@@ -177,29 +180,29 @@ def test_cosim_vector_order_and_delay(tmp_path, built):
     table = np.loadtxt(data)
 
     start = cosim_state(table, 29.0)
-    assert start == {"late": 0, "done": 0, "dout": 0, "dac_n": 512, "dac_p": 512}
+    assert start == {"late": 0, "done": 0, "step": 0, "dout": 0, "dac_n": 512, "dac_p": 512}
 
     # First decision is 1: p keeps C9 and sets C8, n moves C9 to C8
     before = cosim_state(table, 30.05 + COSIM_DELAY_NS - 0.1)
     after = cosim_state(table, 30.05 + COSIM_DELAY_NS + 0.1)
-    assert before["dac_p"] == 512 and before["dac_n"] == 512
-    assert after["dac_p"] == 0b1100000000 and after["dac_n"] == 0b0100000000
+    assert before["dac_p"] == 512 and before["dac_n"] == 512 and before["step"] == 0
+    assert after["dac_p"] == 0b1100000000 and after["dac_n"] == 0b0100000000 and after["step"] == 1
 
     final = cosim_state(table, 90.0)
-    assert final == {"late": 0, "done": 1, "dout": 715,
+    assert final == {"late": 0, "done": 1, "step": 0, "dout": 715,
                      "dac_p": 0b1011001011, "dac_n": 0b0100110110}
 
     held = cosim_state(table, 141.0)
     assert held["late"] == 0 and held["done"] == 0 and held["dout"] == 715
 
     cut = cosim_state(table, 152.0)
-    assert cut == {"late": 1, "done": 0, "dout": 448, "dac_n": 512, "dac_p": 512}
+    assert cut == {"late": 1, "done": 0, "step": 0, "dout": 448, "dac_n": 512, "dac_p": 512}
 
 
 # ----------------------------------------------------------------------------
 # Timing file
 # ----------------------------------------------------------------------------
-TIMING_NAMES = ["sar_delay", "sar_dac_delay", "sar_trans", "dec_setup", "dec_hold"]
+TIMING_NAMES = ["sar_delay", "sar_dac_delay", "sar_trans", "sar_dac_trans", "dec_setup", "dec_hold"]
 PARAM = re.compile(r"^\.param (\w+?)_(\d) += (\S+)$", re.MULTILINE)
 
 
@@ -221,11 +224,12 @@ def test_timing_has_every_figure_in_order(built):
             assert 1e-11 < value < 2e-8, (name, corner, value)
 
     # Slow corners are slower than typical and the fast corner faster
-    for name in ["sar_delay", "sar_dac_delay", "sar_trans", "dec_setup"]:
+    for name in ["sar_delay", "sar_dac_delay", "sar_trans", "sar_dac_trans", "dec_setup"]:
         assert figures[(name, 1)] > figures[(name, 0)] > figures[(name, 3)], name
         assert figures[(name, 2)] > figures[(name, 0)], name
     for corner in range(4):
         assert figures[("sar_delay", corner)] >= figures[("sar_dac_delay", corner)]
+        assert figures[("sar_trans", corner)] >= figures[("sar_dac_trans", corner)]
 
 
 END_ROW = re.compile(r"^(\S+) \(output\)\s+\S+\s+(\d+\.\d+)\s+\S+ \((?:MET|VIOLATED)\)$", re.MULTILINE)
@@ -241,15 +245,15 @@ def test_timing_figures_match_the_reports(built, corner):
 
     # Worst of the per-endpoint table that OpenSTA prints itself
     delays = {port: float(delay) for port, delay in END_ROW.findall(report)}
-    assert len(delays) == 32
+    assert len(delays) == 33
     assert figures[("sar_delay", corner)] == pytest.approx(max(delays.values()) * 1e-9, abs=1e-13)
-    dac = [delay for port, delay in delays.items() if port.startswith("dac_")]
-    assert len(dac) == 20
+    dac = [delay for port, delay in delays.items() if port.startswith("dac_") or port == "step"]
+    assert len(dac) == 21
     assert figures[("sar_dac_delay", corner)] == pytest.approx(max(dac) * 1e-9, abs=1e-13)
 
     # dec paths: setup needs the period less the slack, hold minus the slack
     slacks = {kind: float(slack) for start, kind, slack in PATH_REPORT.findall(report)
-              if start == "dec"}
+              if start in ("dec", "dec_b")}
     assert set(slacks) == {"max", "min"}
     assert figures[("dec_setup", corner)] == pytest.approx(
         (STA_PERIOD_NS - slacks["max"]) * 1e-9, abs=1e-13)

@@ -10,9 +10,11 @@ module sar_tb;
     logic       rst_n;
     logic       sample;
     logic       dec;
+    logic       dec_b;
     logic       valid;
     logic       late;
     logic       done;
+    logic       stepped;
     logic [9:0] dout;
     logic [9:0] dac_n;
     logic [9:0] dac_p;
@@ -22,7 +24,10 @@ module sar_tb;
     int  failures;
     int  conversions;
 
-    lt_sar dut (.*);
+    lt_sar dut (.*, .step(stepped));
+
+    // The decision latch gives both polarities
+    assign dec_b = ~dec;
 
     // ------------------------------------------------------------------------
     // Reference models
@@ -87,7 +92,9 @@ module sar_tb;
     endtask
 
     task automatic check_known(input string where);
-        check(!$isunknown({late, done, dout, dac_n, dac_p}), {"outputs known ", where});
+        // The XOR of the outputs is x if any of them is x or z. Icarus 13 gave
+        // $isunknown as 1 here with every output known.
+        check((^{late, done, stepped, dout, dac_n, dac_p}) !== 1'bx, {"outputs known ", where});
     endtask
 
 `ifndef GATE_LEVEL
@@ -119,6 +126,7 @@ module sar_tb;
         seen = {late, dout};
         check(dac_p == START && dac_n == START, "start state while tracking");
         check(!done, "done low while tracking");
+        check(!stepped, "step low while tracking");
         check_known("while tracking");
         #24;
 
@@ -135,6 +143,7 @@ module sar_tb;
             check(dac_p == p, $sformatf("dac_p %b after decision %0d, table %b", dac_p, k, p));
             check(dac_n == n, $sformatf("dac_n %b after decision %0d, table %b", dac_n, k, n));
             check(done == (k == 10), $sformatf("done %b after decision %0d", done, k));
+            check(stepped == k[0], $sformatf("step %b after decision %0d", stepped, k));
             if (k < 10)
                 check({late, dout} == seen, $sformatf("dout and late held at decision %0d", k));
             #0.5 valid = 1'b0;
