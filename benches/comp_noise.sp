@@ -45,10 +45,13 @@ bdiff  idiff  0      v = 1k*(i(vholdp) - i(vholdn))
 * ----------------------------------------------------------------------------
 xvddb  vddb   lt_pin_supply volts={vdd}
 xvssb  vssb   lt_pin_supply volts=0
+xvrfb  vrefb  lt_pin_supply volts={vref}
 vsd    sdsrc  0      pwl(0 {vdd} 2n {vdd} 2.2n 0)
 vdn    dnsrc  0      dc 0
 xsd    sdsrc  sample_d vddb vssb lt_pin_logic
 xdn    dnsrc  done     vddb vssb lt_pin_logic
+vst    stsrc  0      dc 0
+xst    stsrc  step     vddb vssb lt_pin_logic
 
 vinpb  srcp   0      dc {vdd/2+0.5m}
 vinnb  srcn   0      dc {vdd/2-0.5m}
@@ -58,9 +61,10 @@ cinpb  inpb   vssb   1.4p
 cinnb  innb   vssb   1.4p
 
 xcmpb  vddb vssb inpb innb clkcb outpb outnb lt_comparator
-xvalb  vddb vssb outpb outnb decb validb     lt_valid
-xdlyb  vddb vssb validb sample_d done clkcb  lt_delay
+xvalb  vddb vssb outpb outnb decb decbb validb lt_valid
+xdlyb  vddb vssb vrefb validb sample_d done step clkcb lt_delay
 xdbb   decb   vssb vssb vddb vddb decbufb sky130_fd_sc_hd__buf_2
+xdbbb  decbb  vssb vssb vddb vddb decbbufb sky130_fd_sc_hd__buf_2
 xvbb   validb vssb vssb vddb vddb vbufb   sky130_fd_sc_hd__buf_2
 
 * ----------------------------------------------------------------------------

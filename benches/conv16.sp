@@ -54,11 +54,9 @@ xllt late lt_pin_load
 * script reads the first 16 conversions of the longer run.
 .save v(smp_src) v(vinp) v(vinn) v(sample) v(done) v(late) v(vdd) v(vss) v(vref)
 + v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
-+ v(xadc.xsamp.top_on) v(xadc.clkc) v(xadc.vck) v(xadc.vdec)
++ v(xadc.xsamp.top_on) v(xadc.clkc) v(xadc.vck) v(xadc.vdec) v(xadc.vdecb)
 + v(xadc.cp9) v(xadc.cp8) v(xadc.cp7) v(xadc.cp6) v(xadc.cp5) v(xadc.cp4) v(xadc.cp3) v(xadc.cp2) v(xadc.cp1) v(xadc.cp0)
 + v(xadc.cn9) v(xadc.cn8) v(xadc.cn7) v(xadc.cn6) v(xadc.cn5) v(xadc.cn4) v(xadc.cn3) v(xadc.cn2) v(xadc.cn1) v(xadc.cn0)
-+ v(xadc.botp9) v(xadc.botp8) v(xadc.botp7) v(xadc.botp6) v(xadc.botp5) v(xadc.botp4) v(xadc.botp3) v(xadc.botp2) v(xadc.botp1) v(xadc.botp0)
-+ v(xadc.botn9) v(xadc.botn8) v(xadc.botn7) v(xadc.botn6) v(xadc.botn5) v(xadc.botn4) v(xadc.botn3) v(xadc.botn2) v(xadc.botn1) v(xadc.botn0)
 
 * KLU factors this large matrix faster than the default solver
 .option klu
@@ -69,11 +67,9 @@ set wr_vecnames
 tran 0.1n 1631n
 wrdata conv16.dat v(smp_src) v(vinp) v(vinn) v(sample) v(done) v(late) v(vdd) v(vss) v(vref)
 + v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
-+ v(xadc.xsamp.top_on) v(xadc.clkc) v(xadc.vck) v(xadc.vdec)
++ v(xadc.xsamp.top_on) v(xadc.clkc) v(xadc.vck) v(xadc.vdec) v(xadc.vdecb)
 + v(xadc.cp9) v(xadc.cp8) v(xadc.cp7) v(xadc.cp6) v(xadc.cp5) v(xadc.cp4) v(xadc.cp3) v(xadc.cp2) v(xadc.cp1) v(xadc.cp0)
 + v(xadc.cn9) v(xadc.cn8) v(xadc.cn7) v(xadc.cn6) v(xadc.cn5) v(xadc.cn4) v(xadc.cn3) v(xadc.cn2) v(xadc.cn1) v(xadc.cn0)
-+ v(xadc.botp9) v(xadc.botp8) v(xadc.botp7) v(xadc.botp6) v(xadc.botp5) v(xadc.botp4) v(xadc.botp3) v(xadc.botp2) v(xadc.botp1) v(xadc.botp0)
-+ v(xadc.botn9) v(xadc.botn8) v(xadc.botn7) v(xadc.botn6) v(xadc.botn5) v(xadc.botn4) v(xadc.botn3) v(xadc.botn2) v(xadc.botn1) v(xadc.botn0)
 echo "conv16 record written"
 .endc
 .end

@@ -14,14 +14,12 @@ sys.path.insert(0, str(ROOT))
 
 from lizard_tick import (conversion_times, crossings, err_max_lsb, read_codes,  # noqa: E402
                          read_wrdata, value_at)
-from lizard_tick.dac import dec_lead, settle_error_lsb, units_at_vref, vref_error_lsb  # noqa: E402
+from lizard_tick.dac import dec_lead, units_at_vref, vref_error_lsb  # noqa: E402
 
 CONVERSIONS = 16
 BITS        = [f"v(d{bit})" for bit in range(9, -1, -1)]
 CONTROLS_P  = [f"v(xadc.cp{bit})" for bit in range(9, -1, -1)]
 CONTROLS_N  = [f"v(xadc.cn{bit})" for bit in range(9, -1, -1)]
-PLATES_P    = [f"v(xadc.botp{bit})" for bit in range(9, -1, -1)]
-PLATES_N    = [f"v(xadc.botn{bit})" for bit in range(9, -1, -1)]
 
 
 def dec_setup_ns(corner):
@@ -80,18 +78,10 @@ def main():
     units_n = units_at_vref(time, [record[name] for name in CONTROLS_N], decisions, vdd)
     vref_error = vref_error_lsb(rail(decisions, "v(vref)"), quiet, units_p, units_n)
 
-    # settling residue of every bottom plate against the rail it is switched to
-    def plates(names, controls):
-        high = np.array([value_at(time, record[name], decisions) > vdd / 2 for name in controls])
-        target = np.where(high, value_at(time, record["v(vref)"], decisions), value_at(time, record["v(vss)"], decisions))
-        return np.array([value_at(time, record[name], decisions) for name in names]), target
-    plates_p, target_p = plates(PLATES_P, CONTROLS_P)
-    plates_n, target_n = plates(PLATES_N, CONTROLS_N)
-    settle_error = settle_error_lsb(plates_p, plates_n, target_p, target_n)
-
-    # dec ahead of the controller clock
+    # dec and its complement ahead of the controller clock
     clock_edges = crossings(time, record["v(xadc.vck)"], vdd / 2, "rising")
-    dec_edges = np.sort(np.concatenate([crossings(time, record["v(xadc.vdec)"], vdd / 2, direction)
+    dec_edges = np.sort(np.concatenate([crossings(time, record[name], vdd / 2, direction)
+                                        for name in ("v(xadc.vdec)", "v(xadc.vdecb)")
                                         for direction in ("rising", "falling")]))
     lead = dec_lead(clock_edges, dec_edges).min() * 1e9
 
@@ -101,7 +91,6 @@ def main():
     print(f"fit_gain = {fit.gain:.5f}")
     print(f"fit_offset_lsb = {fit.offset:.3f}")
     print(f"vref_err_lsb = {vref_error.max():.4f}")
-    print(f"settle_err_lsb = {settle_error.max():.4f}")
     print(f"dec_lead_ns = {lead:.3f}")
     print(f"dec_slack_ns = {lead - dec_setup_ns(os.environ.get('SIGNOFF_SC_CORNER', '0')):.3f}")
     np.savetxt(folder / "conv16_codes.txt", np.column_stack([codes, vd, conversion.times * 1e9]),

@@ -1,12 +1,15 @@
-lizard-tick startup: delay-cell bias after a 10 us supply ramp
+lizard-tick startup: delay-cell bias after a 10 us supply ramp, then one decision
 * ============================================================================
 * startup.sp   delay-cell bias start-up from a supply ramp
 * ============================================================================
 .include pins.sp
 
 * The delay cell has its own supply pin, so the pin current is the cell's
-* own. sample_d is held high, go stays low and no stage switches, so that
-* current is the bias branches' alone (the stages draw none while idle).
+* own. sample_d is held high until 13 us, so go stays low and no stage
+* switches, and that current is the bias branches' alone (the stages and
+* the starter draw none while idle). sample_d then falls, and the loop must
+* make its first decision. step is held low, as the controller holds it in
+* reset, so the loop then stops.
 
 * ----------------------------------------------------------------------------
 * Supplies and logic pins
@@ -16,21 +19,25 @@ lizard-tick startup: delay-cell bias after a 10 us supply ramp
 * ramp, so the pin reaches its final value only about 1 us later.
 xvddd  vddd   lt_pin_supply volts={vdd}
 xvddl  vddl   lt_pin_supply volts={vdd}
+xvref  vref   lt_pin_supply volts={vref}
 xvss   vss    lt_pin_supply volts=0
 
-vsd    sdsrc  0      pwl(0 0 10u {vdd})
+vsd    sdsrc  0      pwl(0 0 10u {vdd} 13u {vdd} 13.0002u 0)
 vdn    dnsrc  0      dc 0
+vst    stsrc  0      dc 0
 xsd    sdsrc  sample_d vddl vss lt_pin_logic
 xdn    dnsrc  done     vddl vss lt_pin_logic
+xst    stsrc  step     vddl vss lt_pin_logic
 
 * ----------------------------------------------------------------------------
 * Delay cell and its loads
 * ----------------------------------------------------------------------------
-xdut   vddd vss valid sample_d done clkc        lt_delay
-xcmp   vddl vss inp inn clkc outp outn          lt_comparator
-xval   vddl vss outp outn dec valid             lt_valid
-xdbuf  dec   vss vss vddl vddl decbuf sky130_fd_sc_hd__buf_2
-xvbuf  valid vss vss vddl vddl vbuf   sky130_fd_sc_hd__buf_2
+xdut   vddd vss vref valid sample_d done step clkc lt_delay
+xcmp   vddl vss inp inn clkc outp outn            lt_comparator
+xval   vddl vss outp outn dec decb valid          lt_valid
+xdbuf  dec   vss vss vddl vddl decbuf  sky130_fd_sc_hd__buf_2
+xdbbf  decb  vss vss vddl vddl decbbuf sky130_fd_sc_hd__buf_2
+xvbuf  valid vss vss vddl vddl vbuf    sky130_fd_sc_hd__buf_2
 
 * top plates at mid-supply
 rtop1  vddl   inp    100k
@@ -43,27 +50,42 @@ cinn   inn    vss    1.4p
 * ----------------------------------------------------------------------------
 * Ramp and measurement
 * ----------------------------------------------------------------------------
-* The final current is the mean of the last 1 us, 5 us after the ramp ends.
-* t_settle_ns is the last time the current leaves a band of 10 % around it,
-* counted from the end of the ramp. It starts at a failing value and keeps
-* it if the measure fails.
+* The final current is the mean of 11.5 to 12.5 us. t_settle_ns is the last
+* time before 12.5 us that the current leaves a band of 10 % around it,
+* counted from the end of the ramp. Every figure starts at a failing value
+* and keeps it if its measure fails.
 .control
 let vfinal = @v.xvddd.vsrc[dc]
+let vrfin  = @v.xvref.vsrc[dc]
 alter @v.xvddd.vsrc[pwl] = [ 0 0 10u $&vfinal ]
 alter @v.xvddl.vsrc[pwl] = [ 0 0 10u $&vfinal ]
-let t_out = 1
+alter @v.xvref.vsrc[pwl] = [ 0 0 10u $&vrfin ]
+let t_out    = 1
+let t_clkc   = 1
+let half     = vfinal/2
 
 tran 5n 16u
 
 let ibias = i(v.xvddd.vamm)
-meas tran i_final avg ibias from=15u to=16u
+meas tran i_final avg ibias from=11.5u to=12.5u
 let band = abs(ibias/i_final - 1)
-meas tran t_out when band=0.1 cross=last
+meas tran t_out when band=0.1 cross=last from=0 to=12.5u
 
-let t_settle_ns = 1e9*(t_out - 10u)
-let i_bias_ua   = 1e6*i_final
+* first decision after sample_d falls, and no second one without step
+meas tran t_clkc when v(clkc)=$&half rise=1 from=13u
+let above  = v(clkc) gt half
+let points = length(above)
+let rises  = above[1,points-1] - above[0,points-2]
+let n_clkc = mean(rises gt 0.5)*length(rises)
+
+let t_settle_ns  = 1e9*(t_out - 10u)
+let i_bias_ua    = 1e6*i_final
+let t_first_ns   = 1e9*(t_clkc - 13u)
+let clkc_edges   = n_clkc
 print t_settle_ns
 print i_bias_ua
+print t_first_ns
+print clkc_edges
 .endc
 
 .end

@@ -1,7 +1,7 @@
 * ============================================================================
 * lt_valid.sp   comparator valid detector and decision latch
 * ============================================================================
-.subckt lt_valid vdd vss outp outn dec valid
+.subckt lt_valid vdd vss outp outn dec decb valid
 
 * ----------------------------------------------------------------------------
 * valid = NAND(outp, outn)
