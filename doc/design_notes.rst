@@ -89,6 +89,18 @@ taken. The tracking time constant of the input gates and the slow top-switch
 gate edge are the likely causes; no run has separated them yet. It is open in
 signoff/pending.
 
+1.10 Comparator offset larger than planned
+------------------------------------------
+The mismatch bench gives an input-referred offset with a sigma of 9.8 to
+11.2 mV over eight seeds at the four corners, where a few mV were planned,
+and 20.8 mV for the worst seed (ff_cold). The row's 30 mV range bound is
+met. With the input pair at four times the area (W = 2 um, L = 0.3 um a
+finger) the same seeds give 6.4 mV at tt. If the pair's part scales with
+one over the square root of its area, that is about 9.5 mV from the input
+pair and 4.4 mV from the latch devices. The offset costs range only, so the
+comparator is unchanged. A larger pair and latch would cut it at the cost of
+top-plate load and decision time.
+
 2. Benches and measurement
 ==========================
 
