@@ -130,3 +130,49 @@ at code 0 a small gain error is multiplied by 511. Test ramps use uneven
 fractions of an LSB so that samples do not sit on code thresholds, and SNDR
 against theory is checked on 4096 samples, because 64 samples spread from
 60.3 to 63.8 dB with phase.
+
+3. Layout
+=========
+
+3.1 Input-pair dummies kept by LVS
+----------------------------------
+The dummies at the ends of the input pair first had their gates on vss, with
+source and drain on the tail. LVS merged them into one extra nfet_01v8_lvt,
+because the sign-off drops a device only when its gate, source and drain are
+one net. Each dummy gate is now tied to the tail, so the dummy carries no
+current and is dropped.
+
+3.2 Comparator offset from the routing
+--------------------------------------
+The first extracted comparator decided -1 mV the wrong way at tt, while the
+schematic decided both signs. The routing loaded the two halves unequally.
+clkc ran up one edge and coupled 0.53 fF into intp against 0.11 fF into intn,
+the inn track lay beside the intn track (0.67 fF against 0.16 fF on the inp
+side, a kickback into the 1.4 pF top plate), and outp carried 0.12 fF more
+than outn. clkc now runs up both edges, both input bars are reached from
+below, intp and intn lie between two tail tracks, outn and outp between two
+clkc tracks, and the intn track is drawn 0.2 um longer than it needs so that
+both internal nodes extract to 4.52 fF. A met3 crossover that swapped the
+intp and intn tracks at the centre was tried first and made intp 0.17 fF
+heavier. In lt_valid the dec track ran beside outn for its whole length but
+beside outp for part of it. Its outputs now extract to 2.78 and 2.77 fF.
+core_comp run with the input difference set to 0.2 and 0.4 mV now fails and
+passes at tt as the schematic does, so the drawn core adds less than 0.2 mV
+to the systematic offset.
+
+3.3 dec late behind valid
+-------------------------
+With the decision latch at both ends of one row, dec and decb crossed the
+whole cell and extracted to about 5 fF each, coupled to valid and its dummy.
+dec settled 0.149 ns after valid at ss_cold. The latch now sits in a second,
+flipped row pair above the shared n-well, so dec and decb extract to 2.8 fF
+and the lag is 0.135 ns at ss_cold.
+
+3.4 DRC slips
+-------------
+Separate PMOS strips 0.6 um apart left their psdm 0.35 um apart (psdm.1,
+0.38 um), so each row now has one implant. A dummy-gate via placed between
+two tail vias 0.225 um away broke via.2, and the dummy column now joins the
+neighbouring met1 without a via of its own. A via2 with a square met2 pad
+came 0.135 um from the next track, and its met3 pad stood out of a narrower
+met3 path; the pad is now 0.28 um tall and the path as wide as its pads.

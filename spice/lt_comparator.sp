@@ -32,11 +32,4 @@ xpon   outn   clkc   vdd    vdd    sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=
 xpop   outp   clkc   vdd    vdd    sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
 xpin   intp   clkc   vdd    vdd    sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
 xpip   intn   clkc   vdd    vdd    sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
-
-cw_tail  tail  vss  1f
-cw_intp  intp  vss  1f
-cw_intn  intn  vss  1f
-cw_outp  outp  vss  2f
-cw_outn  outn  vss  2f
-
 .ends lt_comparator

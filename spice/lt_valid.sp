@@ -19,9 +19,6 @@ xdpb   dummy  outp   vdd    vdd    sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=
 xdna   dummy  outn   dmid   vss    sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
 xdnb   dmid   outp   vss    vss    sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
 
-cw_valid valid vss  4f
-cw_dummy dummy vss  4f
-
 * ----------------------------------------------------------------------------
 * Latch buffers
 * ----------------------------------------------------------------------------
@@ -38,11 +35,6 @@ xbn3   outnb  outn   vss    vss    sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=
 xbp4   setb   outnb  vdd    vdd    sky130_fd_pr__pfet_01v8     w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58   ps=1.58
 xbn4   setb   outnb  vss    vss    sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
 
-cw_outpb outpb vss  1f
-cw_outnb outnb vss  1f
-cw_setb  setb  vss  1f
-cw_reset resetb vss 1f
-
 * ----------------------------------------------------------------------------
 * Decision latch
 * ----------------------------------------------------------------------------
@@ -56,8 +48,4 @@ xrpa   decb   resetb vdd    vdd    sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=
 xrpb   decb   dec    vdd    vdd    sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xrna   decb   dec    rmid   vss    sky130_fd_pr__nfet_01v8     w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58   ps=3.58
 xrnb   rmid   resetb vss    vss    sky130_fd_pr__nfet_01v8     w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58   ps=3.58
-
-cw_dec   dec   vss  3f
-cw_decb  decb  vss  2f
-
 .ends lt_valid

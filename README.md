@@ -35,9 +35,10 @@ word.
 
 The table below gives the first cut's figures. "Transistors" means every
 analog block as a SPICE schematic of kit devices with junction areas and
-estimated wire loads, and the controller in d_cosim. No block is drawn or
-extracted yet, so rows that the specification states with the extracted core
-are met or missed on the schematic only. All figures are from one run of
+estimated wire loads, and the controller in d_cosim. The table was taken
+before any block was drawn, so every figure in it is from schematics, also
+for the rows that the specification states with the extracted core. All
+figures are from one run of
 `.ci/run` in a clean clone of commit 212cf13 (`signoff run
 signoff/lizard-tick.toml`, whose spec/table.md and bench logs they are
 copied from). The worst corner is named where a row runs at all four.
@@ -66,6 +67,28 @@ copied from). The worst corner is named where a row runs at all four.
 Rows that are not met, and parts of the specification that are not built
 yet, are listed in signoff/pending with their reasons and figures.
 
+### Drawn core
+
+lt_comparator and lt_valid are drawn by layout/lt_core.py and signed off in
+signoff/lt_core.toml: zero DRC errors in KLayout's deck and Magic's full
+rules, an LVS match, and one row on each block with its extracted netlist.
+lt_delay is not drawn yet. The converter benches now simulate both cells
+extracted. The table below gives the figures of one `signoff run
+signoff/lt_core.toml` and of comp_delay and comp_noise run at tt alone
+(`signoff sim`); conv16 and sine64 have not been rerun on the extracted
+cells.
+
+| figure | limit | value | where | source |
+|---|---|---|---|---|
+| comparator decision at 1 mV into lt_valid (core_comp) | at most 2 ns | 0.287 ns at ff_cold, 1.065 ns | ss_cold | extracted |
+| dec settled after valid (core_valid) | at most 0.14 ns | 0.082 ns at ff_cold, 0.135 ns | ss_cold | extracted |
+| comparator decision in the self-timed loop (comp_delay) | at most 2 ns | 0.410 ns | tt | extracted core, lt_delay schematic |
+| dec lead at the controller clock (comp_delay) | | 0.406 ns | tt | extracted core, lt_delay schematic |
+| comparator input-referred noise, .noise estimate (comp_noise) | at most 1 mV | 0.356 mV | tt | extracted, estimate |
+| area of lt_comparator, lt_valid | | 152 um2, 128 um2 | | layout |
+
+![lt_comparator (left) and lt_valid (right), from layout/lt_core_png.py](doc/lt_core_layout.png)
+
 ## Commands
 
 The main job converts the coherent 64-sample sine (13 cycles, -0.5 dBFS) at
@@ -73,8 +96,11 @@ typical and writes its spectrum to doc/sine64_spectrum.png:
 
     make sine64
 
-The test command runs the measurement and controller tests, then the whole
-sign-off:
+`make layout` writes the GDS of the drawn cells to build/gds (part of
+`make all`), and `make layout-png` redraws doc/lt_core_layout.png.
+
+The test command runs the measurement and controller tests, then `signoff
+run` on every configuration in signoff/:
 
     make test
 
@@ -85,7 +111,9 @@ runs `make test`.
 
 The project needs these tools on PATH: ngspice 45 with d_cosim, Verilator,
 Icarus Verilog, Yosys with read_slang, OpenSTA (`sta`), Python 3 with the
-packages of requirements.txt, and the SKY130 kit under `$PDK_ROOT`
+packages of requirements.txt (KLayout's Python module among them; the
+layout script runs under `$PYTHON_EXE` where that is set), and the SKY130
+kit under `$PDK_ROOT`
 (sky130A with sky130_fd_pr and sky130_fd_sc_hd). The sign-off is the
 `signoff` command of the machine (`signoff help`); the project writes no check
 of its own for what it judges. Its last line is the verdict, and only
@@ -97,6 +125,7 @@ pending list.
 | folder | contents |
 |---|---|
 | spice/ | one block a file; lt_cdac.sp is typed out by lt_cdac_gen.py, the rest is hand-written; lt_adc.sp is the top level |
+| layout/ | the klayout.db script that draws the core cells, and the script of their plot |
 | rtl/ | the SAR controller, its d_cosim wrapper, synthesis and timing scripts, logic power |
 | benches/ | ngspice testbenches, the shared pin model and the post scripts |
 | lizard_tick/ | measurement: SNDR, missing bits, transfer error, conversion time, power, DAC residues |
