@@ -31,13 +31,15 @@ cinpp  inpp   vssp   1.4p
 cinnp  innp   vssp   1.4p
 
 xcmpp  vddp vssp inpp innp clkcp outpp outnp lt_comparator
-xvalp  vddp vssp outpp outnp decp validp     lt_valid
+xvalp  vddp vssp outpp outnp decp decbp validp lt_valid
 
 * valid drives the delay cell's go gate and the controller clock buffer
 xgpp   gop    validp vddp   vddp sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xgnp   gop    validp vssp   vssp sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xckp   validp vssp vssp vddp vddp ckp     sky130_fd_sc_hd__buf_2
 xdbp   decp   vssp vssp vddp vddp decbufp sky130_fd_sc_hd__buf_2
+xdbbp  decbp  vssp vssp vddp vddp decbbufp sky130_fd_sc_hd__buf_2
+xldep  decbbufp lt_pin_load
 xldcp  ckp     lt_pin_load
 xlddp  decbufp lt_pin_load
 
@@ -52,12 +54,14 @@ cinpn  inpn   vssn   1.4p
 cinnn  innn   vssn   1.4p
 
 xcmpn  vddn vssn inpn innn clkcn outpn outnn lt_comparator
-xvaln  vddn vssn outpn outnn decn validn     lt_valid
+xvaln  vddn vssn outpn outnn decn decbn validn lt_valid
 
 xgpn   gon    validn vddn   vddn sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xgnn   gon    validn vssn   vssn sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xckn   validn vssn vssn vddn vddn ckn     sky130_fd_sc_hd__buf_2
 xdbn   decn   vssn vssn vddn vddn decbufn sky130_fd_sc_hd__buf_2
+xdbbn  decbn  vssn vssn vddn vddn decbbufn sky130_fd_sc_hd__buf_2
+xlden  decbbufn lt_pin_load
 xldcn  ckn     lt_pin_load
 xlddn  decbufn lt_pin_load
 

@@ -460,6 +460,7 @@ def lt_valid(layout):
     c.pin("met2", edge - 0.2, y_out, "outn")
     c.pin("met2", -edge + 0.2, y_valid, "valid")
     c.pin("met2", edge - 0.2, y_dec, "dec")
+    c.pin("met2", -edge + 0.2, y_decb, "decb")
     return c
 
 
