@@ -1,20 +1,35 @@
 # ============================================================================
 # Makefile   lizard-tick build, tests and main record
 # ============================================================================
-PYTHON  ?= python3
+VENV    := .venv
 SIGNOFF ?= signoff
 CONFIG  := signoff/lizard-tick.toml
+
+# The project's own Python environment, made by `make setup`, comes first on
+# PATH, so the benches' python3 finds its packages.
+ifneq ($(wildcard $(VENV)/bin/python3),)
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+endif
+PYTHON  ?= python3
 CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 
 # KLayout's Python module: the machine's own interpreter where PYTHON_EXE is
 # set, else python3 with the packages of requirements.txt
 KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
-.PHONY: all test sine64 cdac layout layout-png clean
+.PHONY: all setup test sine64 crossings cdac layout layout-png clean
 
 all: rtl cdac layout
 
 include rtl/Makefile.inc
+
+# ---------------------------------------------------------------------------
+# Set-up: the Python packages of requirements.txt in .venv
+# ---------------------------------------------------------------------------
+setup:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	@echo "set-up done: $(VENV) holds $$(tr '\n' ' ' < requirements.txt)"
 
 # ---------------------------------------------------------------------------
 # Generated array netlist
@@ -59,9 +74,31 @@ test: all
 # ---------------------------------------------------------------------------
 # Main record: the 64-sample sine at typical, with its spectrum
 # ---------------------------------------------------------------------------
+# signoff sim keeps a bench's output until it ends, so the record's progress
+# is read from the progress file that benches/sine64.py writes as each chunk
+# ends. The target fails when the record or its spectrum was not made; the
+# rows as signoff judges them are printed as they are.
+SINE64_RUN := build/sine64/spec/sine64/tt
+
 sine64: all
-	$(SIGNOFF) sim $(CONFIG) sine64 --corner tt --out build/sine64
-	cp build/sine64/spec/sine64/tt/sine64_spectrum.png doc/sine64_spectrum.png
+	@rm -rf build/sine64; mkdir -p build
+	@echo "sine64: 64 samples in 8 chunks of 9 conversions at tt, one ngspice run a core"
+	@$(SIGNOFF) sim $(CONFIG) sine64 --corner tt --out build/sine64 > build/sine64.log 2>&1 & \
+	run=$$!; \
+	tail --pid=$$run -n +1 -F $(SINE64_RUN)/progress.log 2>/dev/null; \
+	wait $$run; status=$$?; \
+	cat build/sine64.log; \
+	echo "signoff sim exit status $$status"; \
+	test -f $(SINE64_RUN)/sine64_spectrum.png || { echo "sine64: no spectrum was made"; exit 1; }
+	cp $(SINE64_RUN)/sine64_spectrum.png doc/sine64_spectrum.png
+	@echo "sine64: spectrum in doc/sine64_spectrum.png"
+
+# ---------------------------------------------------------------------------
+# Crossing points, outside CI: every bench once at each point, into
+# doc/crossings.rst
+# ---------------------------------------------------------------------------
+crossings: all
+	$(PYTHON) benches/crossings.py
 
 clean:
 	rm -rf build

@@ -46,12 +46,12 @@ xldn done lt_pin_load
 xllt late lt_pin_load
 
 * ---------------------------------------------------------------------------
-* Run: 16 conversions at 10 MS/s and the tracking phase after the last
+* Run: 16 conversions and the tracking phase after the last
 * ---------------------------------------------------------------------------
 * The analysis is started from .control only, because ngspice in batch mode
 * runs a deck's .tran again after its .control. Control lines take no
-* parameters, so the stop time is that of 10 MS/s; at 12.5 MS/s the post
-* script reads the first 16 conversions of the longer run.
+* parameters, so the period reaches them as the value of vper.
+vper per_v 0 dc {per}
 .save v(smp_src) v(vinp) v(vinn) v(sample) v(done) v(late) v(vdd) v(vss) v(vref)
 + v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 + v(xadc.xsamp.top_on) v(xadc.clkc) v(xadc.vck) v(xadc.vdec) v(xadc.vdecb)
@@ -64,7 +64,8 @@ xllt late lt_pin_load
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.1n 1631n
+let stop = 16.31*@vper[dc]
+tran 0.1n $&stop
 wrdata conv16.dat v(smp_src) v(vinp) v(vinn) v(sample) v(done) v(late) v(vdd) v(vss) v(vref)
 + v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 + v(xadc.xsamp.top_on) v(xadc.clkc) v(xadc.vck) v(xadc.vdec) v(xadc.vdecb)

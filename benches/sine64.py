@@ -13,7 +13,8 @@ import re
 import resource
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
+import time
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 import numpy as np
@@ -169,8 +170,14 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     decks = [deck(chunk, folder) for chunk in range(SAMPLES // CHUNK)]
     workers = max(1, min(len(decks), len(os.sched_getaffinity(0))))
-    with ThreadPoolExecutor(workers) as pool:
-        list(pool.map(simulate, decks))
+    started = time.monotonic()
+    with open(folder / "progress.log", "w", buffering=1) as progress, ThreadPoolExecutor(workers) as pool:
+        progress.write(f"sine64: {len(decks)} chunks on {workers} cores\n")
+        runs = {pool.submit(simulate, path): path for path in decks}
+        for count, run in enumerate(as_completed(runs), 1):
+            run.result()
+            progress.write(f"sine64: {runs[run].stem} done, {count} of {len(decks)}, "
+                           f"{time.monotonic() - started:.0f} s\n")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     results, events = [], []

@@ -101,6 +101,44 @@ pair and 4.4 mV from the latch devices. The offset costs range only, so the
 comparator is unchanged. A larger pair and latch would cut it at the cost of
 top-plate load and decision time.
 
+1.11 Wait timed from the wrong event
+------------------------------------
+The first cut started the delay cell's wait when valid fell, so the wait and
+the DAC update ran as two races, and the wait had to cover the controller
+clock, its clock-to-output and the drivers at their slowest. conv16 measured
+a median wait of 5.61 ns at ss_cold against 3.21 ns at tt, and 70.19 ns of
+conversion at ss_cold. The controller now toggles a step output on every
+decision, which drives a replica of the bit-6 driver slice inside lt_delay,
+and the starved stages start once valid has fallen and the replica has
+answered. In a four-conversion development run (schematic lt_delay,
+extracted comparator and valid detector) the conversion took 33.9 ns at tt
+and 58.4 ns at ss_cold, with two load units where there were twenty.
+
+1.12 Replica of the fastest device, not the slowest
+---------------------------------------------------
+With one output device a copy and two load units a stage, the residue reached
+0.35 LSB at ss_hot, on the bit-6 plate, whose 0.5 um NMOS is the weakest
+pull-down of the array at 85 C. The replica is a copy of that slice, so it
+tracked it, but it answered at mid-swing, and the starved stages, whose
+current rises at the hot corner, covered less settling there than at
+ss_cold. The replica's output devices are now two in series, which doubles
+its time constant and moves more of the wait onto the tracking copy. The same
+run then gave 0.079 LSB at ss_hot and 0.023 LSB at ss_cold with one load unit
+a stage.
+
+1.13 A late dec read right
+--------------------------
+The controller's dec setup, 0.94 ns at ss_n40C_1v60, exceeded dec's lead over
+the controller clock, but dec reached the d_cosim model through a 1 ps bridge,
+so the simulated flops still read it right. The dec bridge now carries the
+setup time of the corner's Liberty, and the first run with it gave wrong codes
+at ss_cold (778, 1023, 938, 1023 against 650, 818, 938, 993) with a lead of
+0.56 ns against a setup of 0.58 ns. Two fixes followed. The controller keeps
+its position in a one-hot register and takes dec_b, the latch's other
+output, as well as dec, so each DAC register sees dec through one
+multiplexer, and the setup fell to 0.58 ns at ss_n40C_1v60. The clock chain
+gained two dlygate4sd1_1, and the lead is now 0.72 ns at ss_cold.
+
 2. Benches and measurement
 ==========================
 
@@ -142,6 +180,27 @@ at code 0 a small gain error is multiplied by 511. Test ramps use uneven
 fractions of an LSB so that samples do not sit on code thresholds, and SNDR
 against theory is checked on 4096 samples, because 64 samples spread from
 60.3 to 63.8 dB with phase.
+
+2.6 Settling residue read inside the kickback
+---------------------------------------------
+conv16 read the bottom-plate residue where clkc crossed mid-rail. By then the
+comparator's tail had turned on and its kickback had moved the top plates,
+and so the bottom plates: at ff_cold the residue was 0.001 LSB 0.4 ns before
+the edge and 0.5 LSB just after it. The settle bench reads the residue where
+clkc crosses 10 % of the supply, ahead of the kickback, at reltol 1e-4.
+
+2.7 Controller outputs beyond 32 bits misread
+---------------------------------------------
+With step added, the d_cosim output vector was 33 bits wide, and the late
+output read the value of dac_p[0]. ngspice's Verilator shim reads each output
+bit as topp->name & (1 << i), a 32-bit shift. step now leaves the wrapper as
+a vector of its own, which vlnggen lists ahead of the 32-bit one.
+
+2.8 Unknown outputs reported while all were known
+-------------------------------------------------
+Icarus 13 returned 1 from $isunknown on the concatenation of the controller's
+outputs after step was added, with every bit 0 or 1. The testbench now
+checks that the XOR of the outputs is not x, which any x or z bit makes it.
 
 3. Layout
 =========
