@@ -80,14 +80,52 @@ PMOS of each starved stage no longer recovered within the valid pulse at
 ss_cold, clkc fired twice in each bit cycle and the controller took 16 to 20
 decisions a conversion. Both reset PMOS are now 3 um wide.
 
-1.9 Sampling instant at ss_cold
--------------------------------
-conv16 at ss_cold misses its 2 LSB bound by 0.17 LSB, with an error that
-follows the input's slope. Its size fits a sampling instant about 1 ns away
-from the mid-rail crossing of the top-switch gate, where the ideal code is
-taken. The tracking time constant of the input gates and the slow top-switch
-gate edge are the likely causes; no run has separated them yet. It is open in
-signoff/pending.
+1.9 Tracking lag at ss_cold
+---------------------------
+conv16 at ss_cold missed its 2 LSB bound with 2.17 LSB, with an error that
+followed the input's slope. The lag bench showed that the charge held on the
+array lagged the pin input at the reference instant (the top-switch gate at
+mid-rail) by 0.61 to 0.85 ns at ss_cold and 0.29 to 0.33 ns at tt, so the
+fault was tracking lag and not the instant. At vcm and ss_cold the LVT NMOS
+of the top-plate switches has about 0.1 V of overdrive after body effect and
+the LVT PMOS is nearly off, so the 8 um short gave about 0.4 ns of the lag.
+The input gates gave 0.1 to 0.3 ns, most of it in mid-range where their
+NMOS is weak, and the slow top_on edge added more, because the NMOS opens
+while its gate is still about 0.7 V above mid-rail.
+
+The short is now a 96 um NMOS, top_on falls in about 40 ps, and the input
+gates have three times the NMOS and 1.5 times the PMOS width. That alone cut
+the lag to 0.21 ns at ss_cold but raised the conv16 error to 3.05 LSB there
+and 1.80 LSB at tt. The wide NMOS released its gate charge onto both top
+plates as top_on fell, about 60 mV, and the input gates, whose resistance
+differs between the two inputs, passed that step to the pins as up to 12 mV
+of differential at the reference instant. Half-size dummy NMOS on each top
+plate, driven by top_on_b, now take the charge back. The top-plate gain
+falls from 0.97 to 0.87 at tt through the added junctions.
+
+The table below gives the figures before and after the change (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - before
+     - after
+   * - lag, worst of five levels, tt
+     - 0.33 ns
+     - 0.13 ns
+   * - lag, worst of five levels, ss_cold
+     - 0.85 ns
+     - 0.22 ns
+   * - lag spread over the levels, ss_cold
+     - 0.23 ns
+     - 0.060 ns
+   * - conv16 error after offset and gain, tt
+     - 1.00 LSB
+     - 0.53 LSB
+   * - conv16 error after offset and gain, ss_cold
+     - 2.17 LSB
+     - 1.15 LSB
 
 2. Benches and measurement
 ==========================

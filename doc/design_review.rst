@@ -4,10 +4,12 @@ lizard-tick design review
 
 The plan was reviewed before any circuit was drawn, by reading it against the
 specification (faults F1 to F7), and a second reading added two more cases
-(R1, R2). Bring-up of the transistor-level converter found three more
-(S1 to S3). The table below gives each finding with its failing case, its
-severity, the fix or the reason for none, the test or run that covers it and
-its state. Figures are from the runs named in the README's results table.
+(R1, R2). A review of the first cut's results added R3. Bring-up of the
+transistor-level converter found three more (S1 to S3). The table below
+gives each finding with its failing case, its severity, the fix or the
+reason for none, the test or run that covers it and its state. Figures are
+from the runs named in the README's results table, except where a row says
+otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -110,6 +112,19 @@ its state. Figures are from the runs named in the README's results table.
      - sine64 prints p_vdd_mw, p_vref_mw and, for comparison,
        p_board_source_mw, the reading at the board sources.
      - fixed
+   * - R3
+     - conv16 at ss_cold misses its bound (2.17 LSB) by tracking lag. The
+       charge held on the array lags the pin input at the top-switch gate's
+       mid-rail crossing by 0.61 to 0.85 ns, most of it in the top-plate
+       switches, whose LVT NMOS has about 0.1 V of overdrive at vcm.
+     - high, ss_cold
+     - A 96 um NMOS short, a 40 ps top_on edge, wider input gates and
+       half-size dummies on top_on_b that take back the switches' gate
+       charge before it reaches the pins (design notes, 1.9).
+     - lag prints lag_ns and lag_spread_ns at every corner (project rows
+       lag_worst, 0.25 ns, and lag_spread, 0.064 ns); conv16's conv_error.
+     - fixed on the schematic in single-bench runs, not yet in a CI run
+       (lag 0.22 ns, conv16 1.15 LSB at ss_cold)
    * - S1
      - The decaps were wired with the rail on the drain, so the chip had
        0.18 pF where 1 nF was meant, and F1's droop returned.
