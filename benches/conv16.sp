@@ -58,14 +58,16 @@ vper per_v 0 dc {per}
 + v(xadc.cp9) v(xadc.cp8) v(xadc.cp7) v(xadc.cp6) v(xadc.cp5) v(xadc.cp4) v(xadc.cp3) v(xadc.cp2) v(xadc.cp1) v(xadc.cp0)
 + v(xadc.cn9) v(xadc.cn8) v(xadc.cn7) v(xadc.cn6) v(xadc.cn5) v(xadc.cn4) v(xadc.cn3) v(xadc.cn2) v(xadc.cn1) v(xadc.cn0)
 
-* KLU factors this large matrix faster than the default solver
+* KLU factors this large matrix faster than the default solver. The largest
+* step of 1 ns cut the CPU of sine64 at tt by about 5 % and left its SNDR and
+* conversion time in place (design notes, 2.9).
 .option klu
 
 .control
 set wr_singlescale
 set wr_vecnames
 let stop = 16.31*@vper[dc]
-tran 0.1n $&stop
+tran 0.1n $&stop 0 1n
 wrdata conv16.dat v(smp_src) v(vinp) v(vinn) v(sample) v(done) v(late) v(vdd) v(vss) v(vref)
 + v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 + v(xadc.xsamp.top_on) v(xadc.clkc) v(xadc.vck) v(xadc.vdec) v(xadc.vdecb)

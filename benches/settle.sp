@@ -58,7 +58,7 @@ xllt late lt_pin_load
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.1n 200n
+tran 0.1n 200n 0 1n
 wrdata settle.dat v(smp_src) v(done) v(vdd) v(vss) v(vref) v(xadc.clkc)
 + v(xadc.cp9) v(xadc.cp8) v(xadc.cp7) v(xadc.cp6) v(xadc.cp5) v(xadc.cp4) v(xadc.cp3) v(xadc.cp2) v(xadc.cp1) v(xadc.cp0)
 + v(xadc.cn9) v(xadc.cn8) v(xadc.cn7) v(xadc.cn6) v(xadc.cn5) v(xadc.cn4) v(xadc.cn3) v(xadc.cn2) v(xadc.cn1) v(xadc.cn0)

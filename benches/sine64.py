@@ -80,7 +80,7 @@ xllt late lt_pin_load
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.1n {STOP:g}
+tran 0.1n {STOP:g} 0 1n
 wrdata chunk{chunk}.dat {saves}
 .endc
 .end

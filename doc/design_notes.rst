@@ -240,6 +240,17 @@ Icarus 13 returned 1 from $isunknown on the concatenation of the controller's
 outputs after step was added, with every bit 0 or 1. The testbench now
 checks that the XOR of the outputs is not x, which any x or z bit makes it.
 
+2.9 Solver settings for the converter runs
+------------------------------------------
+Each setting of the solver was tried on sine64 at tt against a run of the
+same circuit without it, and taken only where SNDR and conversion time stayed
+where they were. A largest step of 1 ns left SNDR at 57.362 dB and moved the
+conversion time from 36.370 to 36.347 ns, for about 5 % less CPU, so conv16,
+sine64 and settle use it. xtrtol, which undoes the tightening that XSPICE
+devices force on the whole circuit, moved SNDR by +0.35 dB at 3 (57.71 dB)
+and, together with the 1 ns step, by -2.2 dB at 7 (59.14 against 61.35 dB, on
+the sampler before its lag fix), so it is not used. KLU was already in use.
+
 3. Layout
 =========
 

@@ -4,7 +4,7 @@ lizard-tick design review
 
 The plan was reviewed before any circuit was drawn, by reading it against the
 specification (faults F1 to F7), and a second reading added two more cases
-(R1, R2). A review of the first cut's results added R3. Bring-up of the
+(R1, R2). A review of the first cut's results added R3 to R10. Bring-up of the
 transistor-level converter found three more (S1 to S3). The table below
 gives each finding with its failing case, its severity, the fix or the
 reason for none, the test or run that covers it and its state. Figures are
@@ -125,6 +125,94 @@ otherwise.
        lag_worst, 0.25 ns, and lag_spread, 0.064 ns); conv16's conv_error.
      - fixed on the schematic in single-bench runs, not yet in a CI run
        (lag 0.22 ns, conv16 1.15 LSB at ss_cold)
+   * - R4
+     - conv_time misses at ss_cold (70.19 ns): the delay cell waited from
+       valid falling, so it covered the controller and drivers at their
+       slowest, and waited about 1.9 ns a bit past the array's settling
+       (median 5.61 ns at ss_cold, 3.21 ns at tt).
+     - high, conversion time
+     - The controller toggles step on every decision; step drives two
+       copies of the bit-6 driver slice with their 32 units in lt_delay, and
+       the starved stages, now one load unit each, start once valid has
+       fallen and both copies have switched. The wait then holds the
+       controller's clock-to-output and the drivers at the corner itself
+       (design notes, 1.11).
+     - conv16 at every corner (conv_time, conv_12m5); the crossings
+       (doc/crossings.rst).
+     - STATE_R4
+   * - R5
+     - The delay cell's bias copies the NMOS switch only, while the PMOS to
+       VREF carries half of each time constant, so at a skewed process the
+       wait follows the wrong device and a fast loop against a slow
+       controller cuts the settling short.
+     - medium, skewed process
+     - Every decision waits for one PMOS pull-up and one NMOS pull-down of
+       the replica. Its output devices are two in series, so more of the wait
+       tracks the slowest slice itself (design notes, 1.12).
+     - settle (conv_settle) at every corner; the crossings at sf and fs and
+       with a fast loop against the slow controller (doc/crossings.rst).
+     - STATE_R5
+   * - R6
+     - A late dec cannot show in any error row: dec reaches d_cosim through
+       a 1 ps bridge and the simulated flops have no setup, so a capture
+       inside the setup window still reads right, while conv_dec_slack
+       failed at -0.61 ns at ss_cold.
+     - medium, every error row at ss
+     - The dec bridges carry the controller's setup at the corner's
+       Liberty, so a late dec is registered wrong. The controller keeps its
+       position one-hot and takes dec_b as well as dec (setup 0.58 ns at
+       ss_n40C_1v60, from 0.94 ns), and the clock chain gained two
+       dlygate4sd1_1 (design notes, 1.13).
+     - conv16 prints dec_slack_ns at every corner (conv_dec_slack); a
+       development run with the lead 0.02 ns short of the setup at ss_cold
+       gave wrong codes (design notes, 1.13).
+     - STATE_R6
+   * - R7
+     - conv_settle measured the solver: on the same four conversions at tt
+       the residue read 0.074 LSB with the present settings, 0.033 with a
+       1 ns tmax, 0.145 with trap, 0.208 with xtrtol 3 and 0.009 at reltol
+       1e-4.
+     - medium, a row that cannot be trusted
+     - The residue comes from a bench of its own, two conversions of the
+       whole converter at reltol 1e-4, read where clkc starts to rise and
+       ahead of the comparator's kickback (design notes, 2.6).
+     - settle at every corner (conv_settle); a run at reltol 1e-5 of the
+       same bench (README).
+     - STATE_R7
+   * - R8
+     - startup judged only the settling time of the bias, so a bias that
+       starts at a wrong point passed, and no clkc was shown after power-up.
+       With RST_N low and SAMPLE low the loop free-ran.
+     - low, start-up
+     - startup prints the bias current and releases sample_d after the
+       ramp. While RST_N is low the controller holds step, so the loop makes
+       one decision and stops (datasheet, section 3).
+     - startup at every corner: rows bias_current (6 to 60 uA) and
+       bias_first_clkc (exactly one edge).
+     - STATE_R8
+   * - R9
+     - The README's main command failed on a fresh clone: make sine64 exited
+       2 because model_agreement was not measured, no command installed the
+       Python packages, and nothing was printed for 16 minutes.
+     - high, first use
+     - make setup installs requirements.txt into .venv, which the Makefile
+       puts on PATH. make sine64 prints each chunk as it ends, copies the
+       spectrum and ends with exit 0 once the record and its spectrum are
+       made, printing signoff's rows as they are (model_agreement not
+       measured until the model exists). scipy is gone.
+     - .ci/run calls make setup and make test in a clean clone; make sine64
+       on a fresh clone (README).
+     - STATE_R9
+   * - R10
+     - "missing bits" counts output bits that never change; a planted
+       missing code, a bit stuck above mid-scale and two tied bits all read
+       0.
+     - low, a figure that says less than its name
+     - The datasheet defines the figure as output bits that never change
+       over the record. Missing codes come from the model's code-density DNL
+       in the next step.
+     - datasheet, section 4.
+     - defined; missing codes wait for the model
    * - S1
      - The decaps were wired with the rail on the drain, so the chip had
        0.18 pF where 1 nF was meant, and F1's droop returned.
