@@ -30,7 +30,7 @@ build:
 # ---------------------------------------------------------------------------
 # Drawn core
 # ---------------------------------------------------------------------------
-LAYOUT_GDS := build/gds/lt_comparator.gds build/gds/lt_valid.gds
+LAYOUT_GDS := build/gds/lt_comparator.gds build/gds/lt_valid.gds build/gds/lt_delay.gds
 
 layout: $(LAYOUT_GDS)
 

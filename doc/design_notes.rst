@@ -188,3 +188,52 @@ two tail vias 0.225 um away broke via.2, and the dummy column now joins the
 neighbouring met1 without a via of its own. A via2 with a square met2 pad
 came 0.135 um from the next track, and its met3 pad stood out of a narrower
 met3 path; the pad is now 0.28 um tall and the path as wide as its pads.
+
+3.5 Delay cell slower once drawn
+--------------------------------
+The first drawn lt_delay, one row pair with every net in one channel, waited
+2.53 ns from step to clkc at tt in core_delay, against 1.56 ns for the
+schematic with its wire estimates. The estimates put 1 to 2 fF on the stage
+nodes and none on the replica levels, the selectors or held, while the
+channel gave each of them 5 to 12 fF, mostly in met1 columns that crossed a
+channel of 16 tracks. Runs of the schematic with the extracted loads lumped
+on one net group at a time showed slow1 and slow2 costing about 30 ps a fF
+and fast1, fast2, changed and same about 12 ps a fF. The cell is now two row
+pairs: the replica copies and stage 1 in the main pair, held, the selectors,
+stage 2, clkc and the bias in a flipped upper pair, with sample_d and en on
+met3 lines over the rows, so each channel has nine tracks. The wait is 2.55 ns
+at tt, 4.28 ns at ss_cold and 1.82 ns at ff_cold, against 1.56, 2.73 and
+1.15 ns on the schematic, and the schematic with all extracted loads lumped
+on it gives 4.12 ns at ss_cold. The remaining gap is load on minimum-size
+nodes, which placement cannot remove, so core_wait stays open until the cell
+is re-centred on drawn loads (for example the two stage units and the
+starter's inverter sizes). Each replica node carries 18 fF of wire, 14.5 fF
+of it to vss, mostly from the edges of the met4 top plates over the
+bottom-plate sheet, which adds about 20 % to its 32 units.
+
+3.6 held missed its new value at ss_cold
+----------------------------------------
+With held and heldb on neighbouring tracks, 4.3 fF coupled the input and the
+output of the held inverter. At ss_cold heldb rose to 1.0 V within a
+0.64 ns valid pulse and fell back, so the starter compared the replica with
+the old level, clkc rose 1.2 ns early and fell again before the next
+decision. The schematic with the same loads lumped to ground, without the
+coupling, took the new value; 0.8 fF of coupling between held and heldb on
+top of the loads was enough to lose it. held now runs on met3 lines over the
+upper pair, the selectors sit on either side of the latch, and the input and
+output of every inverting stage are kept off neighbouring tracks. The coupling
+is 0.57 fF, and core_delay checks that clkc stays high until the next valid
+pulse.
+
+3.7 Slips in the delay cell
+---------------------------
+Contact rows centred between two edges that were 5 nm apart fell on a 2.5 nm
+grid, and KLayout rounded some contacts to 0.171 um; the row start is now
+rounded to 5 nm. Flipping the upper pair onto the vdd bus left 0.01 um of
+n-well and 0.12 um of nsdm between the two taps; the pair now sits 2.1 um
+above the vref rail, clear of the vref n-wells, and vdd joins on met1. Putting
+the bias n-well tap on a bus that had become vref shorted vdd to vref, and a
+met4 substrate strap laid over a met4 join shorted en to vss; LVS caught both.
+An express line 0.39 um from the 8 um sheet broke the 0.4 um wide-metal
+spacing.
+

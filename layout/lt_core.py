@@ -1,6 +1,7 @@
 # ============================================================================
 # lt_core.py   drawn core cells for sky130A
 # ============================================================================
+import math
 import sys
 
 import klayout.db as kdb
@@ -60,7 +61,7 @@ class Cell:
 def spread(y0, y1, size, space):
     count = max(1, int((y1 - y0 + space) // (size + space)))
     span = count * size + (count - 1) * space
-    start = (y0 + y1) / 2 - span / 2
+    start = round(((y0 + y1) / 2 - span / 2) / 0.005) * 0.005
     return [start + i * (size + space) + size / 2 for i in range(count)]
 
 
@@ -465,9 +466,666 @@ def lt_valid(layout):
 
 
 # ----------------------------------------------------------------------------
+# Rows and channel
+# ----------------------------------------------------------------------------
+# A larger cell is drawn as row pairs: one NMOS row and one PMOS row facing a
+# channel of met2 tracks. Every gate is contacted on li beyond its diffusion,
+# at a level of its own within its strip, and lifted to met1 on a column of
+# its own beside the strip, so each terminal that enters the channel holds a
+# column to itself within its row. Where an NMOS and a PMOS terminal of two
+# nets share a column, the NMOS net takes the lower track.
+LEVEL0 = 0.40            # diffusion edge to the first gate contact
+LEVEL  = 0.45            # between gate contact levels
+SLOT   = 0.48            # track pitch, so via pads in one column stay 0.16 apart
+UNIT   = 1.0             # MIM unit side
+UNIT_PITCH = UNIT + 0.84
+RAILS  = {"n": ("vss",), "p": ("vdd", "vref")}
+
+
+class Strip:
+    """one diffusion of regions (None where bare) between gates of one length"""
+
+    def __init__(self, kind, w, l, regions, gates, lvt=False, well="vdd", left=False):
+        assert len(regions) == len(gates) + 1
+        self.kind, self.w, self.l, self.lvt, self.well, self.left = kind, w, l, lvt, well, left
+        self.regions, self.gates = list(regions), list(gates)
+        self.step = math.ceil((REGION + l) / PITCH - 1e-6)
+        self.width = self.step * PITCH - l
+        self.groups = []
+        for j, net in enumerate(gates):
+            if self.groups and self.groups[-1][2] == net:
+                self.groups[-1][1] = j
+            else:
+                self.groups.append([j, j, net])
+        self.lefts = sum(side == "left" for side, _ in self.sides())
+        self.span = self.step * len(gates) + 1 + len(self.groups)
+        self.col0 = None
+
+    def mirrored(self, rename):
+        def names(nets):
+            return [rename.get(n, n) if n else n for n in nets[::-1]]
+        return Strip(self.kind, self.w, self.l, names(self.regions), names(self.gates),
+                     self.lvt, self.well, not self.left)
+
+    def sides(self):
+        """side and level of each gate group, left to right. Beyond one group
+        the lifts alternate sides, which keeps two inputs of a gate apart and
+        needs no more than two levels below four groups."""
+        count = len(self.groups)
+        if count == 1:
+            plan = [("right", 0)]
+        else:
+            k = max(1, count // 2)
+            plan = [("left", k - 1 - j) for j in range(k)]
+            plan += [("right", level) for level in ([1, 0] + list(range(2, count)))[:count - k]]
+        if self.left:
+            plan = [("left" if side == "right" else "right", level) for side, level in plan[::-1]]
+        return plan
+
+    def region_col(self, i):
+        return self.col0 + self.lefts + i * self.step
+
+    def gate_x(self, j):
+        return (col(self.region_col(j)) + col(self.region_col(j + 1))) / 2
+
+    def lifts(self):
+        """(first gate, last gate, net, level, lift column, gate under the pad)"""
+        for (first, last, net), (side, level) in zip(self.groups, self.sides()):
+            if side == "left":
+                yield first, last, net, level, self.region_col(0) - 1 - level, first
+            else:
+                yield first, last, net, level, self.region_col(len(self.gates)) + 1 + level, last
+
+    def levels(self):
+        return 1 + max(level for _, level in self.sides())
+
+    def x_range(self):
+        return (col(self.region_col(0)) - self.width / 2,
+                col(self.region_col(len(self.gates))) + self.width / 2)
+
+
+class Rows:
+    def __init__(self, pairs=None):
+        self.pairs = pairs or {}
+        self.strips = {"n": [], "p": []}
+        self.feeds = {"n": [], "p": []}
+        self.next = {"n": 0, "p": 0}
+
+    def put(self, row, strip, at=None):
+        strip.col0 = self.next[row] if at is None else at
+        self.strips[row].append(strip)
+        self.next[row] = max(self.next[row], strip.col0 + strip.span + 1)
+        return strip
+
+    def feed(self, row, net, at):
+        self.feeds[row].append((at, net))
+
+    def align(self, extra=0):
+        top = max(self.next.values()) + extra
+        self.next = {"n": top, "p": top}
+
+
+def channel_terminals(rows):
+    """row -> {column: net} of every terminal that enters the channel"""
+    out = {}
+    for row in "np":
+        taken = {}
+        spans = sorted((s.col0, s.col0 + s.span - 1) for s in rows.strips[row])
+        for (a0, a1), (b0, b1) in zip(spans, spans[1:]):
+            assert b0 > a1 + 1, f"{row} row: strips at columns {a0} and {b0} overlap"
+
+        def claim(column, net):
+            assert column not in taken, f"{row} row: column {column} taken twice"
+            taken[column] = net
+
+        for s in rows.strips[row]:
+            for i, net in enumerate(s.regions):
+                if net and net not in RAILS[row]:
+                    claim(s.region_col(i), net)
+            for first, last, net, level, column, pad in s.lifts():
+                claim(column, net)
+        for column, net in rows.feeds[row]:
+            assert not any(a <= column <= b for a, b in spans), f"{row} row: feed at {column} inside a strip"
+            claim(column, net)
+        out[row] = taken
+    return out
+
+
+def crossings(terminals):
+    """(NMOS net, PMOS net) of every column that two nets share"""
+    pairs = []
+    for column in set(terminals["n"]) & set(terminals["p"]):
+        a, b = terminals["n"][column], terminals["p"][column]
+        if a != b:
+            pairs.append((a, b))
+    return pairs
+
+
+def acyclic(rows):
+    """whether the tracks can still be stacked in an order that every shared column allows"""
+    try:
+        terminals = channel_terminals(rows)
+    except AssertionError:
+        return False
+    below = {}
+    for a, b in crossings(terminals):
+        below.setdefault(rows.pairs.get(b, b), set()).add(rows.pairs.get(a, a))
+    done, active = set(), set()
+
+    def visit(k):
+        if k in done:
+            return True
+        if k in active:
+            return False
+        active.add(k)
+        ok = all(visit(j) for j in below.get(k, ()))
+        active.discard(k)
+        done.add(k)
+        return ok
+
+    return all(visit(k) for k in list(below))
+
+
+def assign_tracks(terminals, drops, ports, pairs, apart=()):
+    """constrained left-edge: net -> track, plus the nets that only pass through;
+    the two nets of a pair in apart never take neighbouring tracks where they
+    run side by side"""
+    columns = {}
+    for row in "np":
+        for column, net in terminals[row].items():
+            columns.setdefault(net, set()).add(column)
+    for net, column in drops:
+        columns.setdefault(net, set()).add(column)
+    through = {net for net, cs in columns.items() if len(cs) == 1 and net not in ports
+               and not any(net == n for n, _ in drops)
+               and all(net == terminals[r].get(next(iter(cs))) for r in "np")}
+    dropped = {net for net, _ in drops}
+    for net, cs in columns.items():
+        assert len(cs) > 1 or net in ports or net in through or net in dropped, f"net {net} has one terminal"
+    nets = [n for n in columns if n not in through]
+    node = {n: pairs.get(n, n) for n in nets}
+    low = {}
+    high = {}
+    for n in nets:
+        k = node[n]
+        low[k] = min(low.get(k, 1e9), min(columns[n]))
+        high[k] = max(high.get(k, -1e9), max(columns[n]))
+    below = {k: set() for k in low}
+    for a, b in crossings(terminals):
+        assert a not in through and b not in through, f"{a} against {b} on one column"
+        below[node[b]].add(node[a])
+    track = {}
+    level = 0
+    while len(track) < len(low):
+        ready = sorted((k for k in low if k not in track and below[k] <= set(track)), key=lambda k: low[k])
+        assert ready, "track order has a cycle among " + ", ".join(sorted(k for k in low if k not in track))
+        last = -1e9
+        for k in ready:
+            beside = [j for a, b in apart for k2, j in ((node.get(a), node.get(b)), (node.get(b), node.get(a)))
+                      if k2 == k and track.get(j) == level - 1 and low[j] <= high[k] + 1 and low[k] <= high[j] + 1]
+            if low[k] >= last + 2 and not beside:
+                track[k] = level
+                last = high[k]
+        level += 1
+    return {n: track[node[n]] for n in nets}, through, level, columns
+
+
+def draw_strip(c, s, y_edge, sense):
+    """sense +1 puts the channel above the strip (NMOS row), -1 below it"""
+    far = y_edge - sense * s.w
+    y0, y1 = min(far, y_edge), max(far, y_edge)
+    x0, x1 = s.x_range()
+    c.box("diff", x0, y0, x1, y1)
+    if s.lvt:
+        c.box("lvtn", x0 - 0.18, y0 - 0.18, x1 + 0.18, y1 + 0.18)
+    for i, net in enumerate(s.regions):
+        if net:
+            region_contacts(c, col(s.region_col(i)), y0, y1)
+    for first, last, net, level, column, pad in s.lifts():
+        y = y_edge + sense * (LEVEL0 + level * LEVEL)
+        for j in range(first, last + 1):
+            xg = s.gate_x(j)
+            c.box("poly", xg - s.l / 2, far - sense * 0.13, xg + s.l / 2, y + sense * 0.165)
+        if last > first:
+            c.box("poly", s.gate_x(first) - s.l / 2, y - 0.165, s.gate_x(last) + s.l / 2, y + 0.165)
+        gate_pad(c, s.gate_x(pad), y)
+        li_band(c, y, s.gate_x(pad), col(column))
+        li_up(c, col(column), y)
+
+
+def draw_rows(c, rows, drops=(), ports=(), pairs=None, express=(), apart=()):
+    """draw both rows and their channel; returns the y of each track and the rails
+
+    Nets in express run on met3 lines over the rows where they have
+    terminals instead of on channel tracks; where a net has terminals in both
+    rows, met4 joins its two lines."""
+    terminals = channel_terminals(rows)
+    lines = {}
+    for net in express:
+        lines[net] = [(row, k) for row in "np" for k, m in terminals[row].items() if m == net]
+        for row, k in lines[net]:
+            del terminals[row][k]
+    channel_drops = [(net, k) for net, k in drops if net not in lines]
+    channel_ports = {net for net in ports if net not in lines}
+    level_of, through, count, columns = assign_tracks(terminals, channel_drops, channel_ports, pairs or {}, apart)
+
+    def levels(row):
+        return max(s.levels() for s in rows.strips[row])
+
+    strips = rows.strips["n"] + rows.strips["p"]
+    x_left = min(s.x_range()[0] for s in strips) - 0.6
+    x_right = max(col(s.col0 + s.span - 1) for s in strips) + 0.6
+    w_n = max(s.w for s in rows.strips["n"])
+    w_p = max(s.w for s in rows.strips["p"])
+
+    # heights: vss rail, NMOS row, channel, PMOS row, n-well rails, vdd bus;
+    # each row is made tall enough for its express lines
+    count_lines = {row: sum(any(r == row for r, _ in ends) or (row == "n" and any(n == net for n, _ in drops))
+                            for net, ends in lines.items()) for row in "np"}
+    y_n = 0.0
+    y_track0 = y_n + LEVEL0 + (levels("n") - 1) * LEVEL + 0.4
+    y_vss = min(-w_n - 0.13 - 0.35 - TAP / 2, y_track0 - 0.55 - (count_lines["n"] - 1) * 0.8 - RAIL / 2 - 0.7)
+    y_tracks = [y_track0 + t * SLOT for t in range(count)]
+    y_p = y_tracks[-1] + 0.4 + LEVEL0 + (levels("p") - 1) * LEVEL
+    y_ptap = max(y_p + w_p + 0.13 + 0.35, y_tracks[-1] + 0.95 + (count_lines["p"] - 1) * 0.8)
+    y_rail = y_ptap + TAP / 2
+    y_bus = y_rail + RAIL + 0.3
+
+    # rows
+    for s in rows.strips["n"]:
+        draw_strip(c, s, y_n, +1)
+    for s in rows.strips["p"]:
+        draw_strip(c, s, y_p, -1)
+    x_n = [s.x_range() for s in rows.strips["n"]]
+    c.box("nsdm", min(a for a, _ in x_n) - 0.125, y_n - w_n - 0.125, max(b for _, b in x_n) + 0.125, y_n + 0.125)
+    for row, sense, y_edge in (("n", 1, y_n), ("p", -1, y_p)):
+        top = levels(row) - 1
+        ya, yb = y_edge + sense * (LEVEL0 - 0.265), y_edge + sense * (LEVEL0 + top * LEVEL + 0.265)
+        c.box("npc", x_left + 0.3, min(ya, yb), x_right - 0.3, max(ya, yb))
+
+    # n-wells, each with its tap and rail
+    segments = []
+    for s in sorted(rows.strips["p"], key=lambda s: s.col0):
+        x0, x1 = s.x_range()
+        if segments and segments[-1][0] == s.well:
+            segments[-1][2] = x1
+            segments[-1][3] = max(segments[-1][3], s.w)
+        else:
+            segments.append([s.well, x0, x1, s.w])
+    # vdd runs on a met1 bus above the rails, joining every vdd n-well; vref
+    # runs on met2 along the rails and drops to each vref n-well through vias
+    for well, x0, x1, w in segments:
+        c.box("psdm", x0 - 0.125, y_p - 0.125, x1 + 0.125, y_p + w + 0.125)
+        c.box("nwell", x0 - 0.18, y_p - 0.18, x1 + 0.18, y_ptap + TAP + 0.18)
+        tap_row(c, "n", x0, x1, y_ptap)
+        if well == "vdd":
+            c.box("met1", x0, y_rail, x1, y_bus)
+        else:
+            for x in spread(x0 + 0.2, x1 - 0.2, 0.32, 0.6):
+                via1(c, x, y_rail)
+    for (_, _, a1, _), (_, b0, _, _) in zip(segments, segments[1:]):
+        assert b0 - a1 >= 1.27 + 0.36, f"n-wells at {a1:.2f} and {b0:.2f} too close"
+    c.box("met1", x_left, y_bus - RAIL / 2, x_right, y_bus + RAIL / 2)
+    if any(seg[0] == "vref" for seg in segments):
+        c.box("met2", x_left, y_rail - RAIL / 2, x_right, y_rail + RAIL / 2)
+    tap_row(c, "p", x_left, x_right, y_vss - TAP / 2)
+
+    def rail_y(row, x):
+        if row == "n":
+            return y_vss
+        for well, x0, x1, _ in segments:
+            if x0 - 0.2 <= x <= x1 + 0.2:
+                return y_rail
+        raise AssertionError(f"no n-well over column at {x:.2f}")
+
+    # rail stubs
+    for row, y_edge, sense in (("n", y_n, 1), ("p", y_p, -1)):
+        for s in rows.strips[row]:
+            mid = y_edge - sense * s.w / 2
+            for i, net in enumerate(s.regions):
+                if net in RAILS[row]:
+                    assert row == "n" or net == s.well, f"{net} region in the {s.well} well"
+                    stub(c, col(s.region_col(i)), mid, rail_y(row, col(s.region_col(i))))
+
+    # channel: start of each terminal, then its column to the track
+    start = {"n": {}, "p": {}}
+    for row, y_edge, sense in (("n", y_n, 1), ("p", y_p, -1)):
+        for s in rows.strips[row]:
+            for i, net in enumerate(s.regions):
+                if net and net not in RAILS[row]:
+                    start[row][s.region_col(i)] = y_edge - sense * s.w / 2
+            for first, last, net, level, column, pad in s.lifts():
+                start[row][column] = y_edge + sense * (LEVEL0 + level * LEVEL)
+        for column, net in rows.feeds[row]:
+            start[row][column] = rail_y(row, col(column))
+    for row in "np":
+        for column, net in terminals[row].items():
+            x = col(column)
+            if net in through:
+                if row == "n":
+                    stub(c, x, start["n"][column], start["p"][column])
+                continue
+            y = y_tracks[level_of[net]]
+            stub(c, x, start[row][column], y)
+            via1(c, x, y)
+    for net, t in level_of.items():
+        xs = [col(k) for k in columns[net]]
+        track(c, y_tracks[t], min(xs) - 0.2, max(xs) + 0.2)
+    for net, column in channel_drops:
+        x, y = col(column), y_tracks[level_of[net]]
+        via2(c, x, y)
+        c.centred("via3", x, y, 0.20, 0.20)
+        c.centred("met3", x, y, 0.5, 0.5)
+        c.centred("met4", x, y, 0.5, 0.5)
+    for net in channel_ports:
+        xs = [col(k) for k in columns[net]]
+        c.pin("met2", min(xs), y_tracks[level_of[net]], net)
+    tracks = {n: y_tracks[t] for n, t in level_of.items()}
+
+    # express lines, from the rail of their row towards the channel
+    slot = {"p": y_ptap - 0.4, "n": y_vss + RAIL / 2 + 0.7}
+    limit = {"p": y_tracks[-1] + 0.5, "n": y_tracks[0] - 0.5}
+    taken = [col(k) for _, k in drops]
+    for net, ends in lines.items():
+        here = {}
+        dropped = [k for n, k in drops if n == net]
+        for row in "np":
+            columns_here = [k for r, k in ends if r == row]
+            if not columns_here and not (row == "n" and dropped):
+                continue
+            y = slot[row]
+            slot[row] += -0.8 if row == "p" else 0.8
+            assert (y > limit["p"]) if row == "p" else (y < limit["n"]), f"no room for the {net} line"
+            xs = [col(k) for k in columns_here + dropped]
+            c.box("met3", min(xs) - 0.2, y - 0.15, max(xs) + 0.2, y + 0.15)
+            for r, k in ends:
+                if r == row:
+                    stub(c, col(k), start[row][k], y)
+                    via1(c, col(k), y)
+                    via2(c, col(k), y)
+            here[row] = (y, min(xs), max(xs))
+
+        # A net that rises to another pair joins its lines on that met4;
+        # otherwise a met4 of its own joins them.
+        joins = [col(k) for k in dropped]
+        if len(here) == 2 and not joins:
+            low, high = max(here["n"][1], here["p"][1]), min(here["n"][2], here["p"][2])
+            spots = [col(k) for k in range(math.ceil(low / PITCH), math.floor(high / PITCH) + 1)
+                     if all(abs(col(k) - t) > 1.2 for t in taken)]
+            assert spots, f"no room to join the two {net} lines"
+            joins = [min(spots, key=lambda x: abs(x - (low + high) / 2))]
+            taken.append(joins[0])
+            c.box("met4", joins[0] - 0.2, here["n"][0], joins[0] + 0.2, here["p"][0])
+        for x in joins:
+            for y, _, _ in here.values():
+                c.centred("via3", x, y, 0.20, 0.20)
+                c.centred("met3", x, y, 0.5, 0.5)
+                c.centred("met4", x, y, 0.5, 0.5)
+        row = "p" if "p" in here else "n"
+        if net in ports:
+            c.pin("met3", here[row][1], here[row][0], net)
+        tracks[net] = here["n" if "n" in here else "p"][0]
+    return {"left": x_left, "right": x_right, "vss": y_vss, "rail": y_rail, "bus": y_bus,
+            "tracks": tracks, "segments": segments, "ptap": y_ptap, "met4": taken}
+
+
+def mim_array(c, x0, y_top, rows, cols, y_to):
+    """rows x cols units below y_top, top plates joined on met4 and taken up to y_to at
+    the array's centre line"""
+    xs = [x0 + UNIT / 2 + i * UNIT_PITCH for i in range(cols)]
+    ys = [y_top - UNIT / 2 - r * UNIT_PITCH for r in range(rows)]
+    for x in xs:
+        for y in ys:
+            mim_unit(c, x, y, UNIT)
+        c.box("met4", x - 0.2, ys[-1], x + 0.2, y_top + 0.6)
+    c.box("met4", xs[0] - 0.2, y_top + 0.3, xs[-1] + 0.2, y_top + 0.7)
+    x_mid = (xs[0] + xs[-1]) / 2
+    c.box("met4", x_mid - 0.25, y_top + 0.3, x_mid + 0.25, y_to)
+    return xs[0] - UNIT / 2, ys[-1] - UNIT / 2, xs[-1] + UNIT / 2, y_top
+
+
+def mim_single(c, x, y_rail, y_to):
+    """one unit below a substrate rail, its bottom plate tied to the rail by a
+    met3 leg beside the top-plate strap rather than under it"""
+    y = y_rail - RAIL / 2 - 0.9 - UNIT / 2
+    mim_unit(c, x, y, UNIT)
+    leg = x - UNIT / 2 - 0.14 + 0.2
+    c.box("met3", leg - 0.2, y, leg + 0.2, y_rail + 0.2)
+    via1(c, leg, y_rail)
+    via2(c, leg, y_rail)
+    c.box("met4", x - 0.15, y, x + 0.15, y_to)
+
+
+# ----------------------------------------------------------------------------
+# lt_delay
+# ----------------------------------------------------------------------------
+# Two row pairs. The main pair holds the two DAC replica copies at its ends,
+# mirrored about the centre, each with its output devices in an n-well on
+# vref at the outer edge, and between them stage 1 with its inverter and
+# mirror. The upper pair holds go, the enable, the two selectors on either
+# side of held, stage 2, clkc and the bias, and is flipped so that both pairs
+# face each other with their n-wells. Nets between the pairs rise on met4.
+# The replica loads and stage 1's unit lie below the main substrate rail,
+# stage 2's unit above the upper one, each unit a separate 1 um x 1 um capm
+# with its top plate taken up on met4 to its track.
+REPLICA_ROWS = 8
+REPLICA_COLS = 4
+PAIR_GAP = 2.1           # main vref rail to the upper vdd rail, for n-well spacing
+EXPRESS  = ("sample_d", "en")
+
+# Input and output of each inverting stage are kept off neighbouring tracks.
+# Coupling between held and heldb, across the held inverter, kept the latch
+# from taking a new value within the valid pulse at ss_cold.
+APART = [("held", "heldb"), ("repa", "ab"), ("ab", "aa"), ("repb", "bb"), ("bb", "ba"),
+         ("changed", "slow1"), ("same", "slow1"), ("slow1", "fast1"), ("fast1", "slow2"),
+         ("slow2", "fast2"), ("fast2", "clkb"), ("clkb", "clkc"), ("step", "stepb")]
+
+
+def p(w, regions, gates, l=0.15, **options):
+    return Strip("p", w, l, regions, gates, **options)
+
+
+def n(w, regions, gates, l=0.15, **options):
+    return Strip("n", w, l, regions, gates, **options)
+
+
+def pair(rows, top, bottom, extra=0, at=None):
+    """a PMOS and an NMOS strip side by side, the PMOS one shifted as little as
+    the track order allows"""
+    if at is None:
+        rows.align()
+        at = rows.next["p"]
+    saved = dict(rows.next)
+    for shift in range(8):
+        if bottom:
+            rows.put("n", bottom, at)
+        if top:
+            rows.put("p", top, at + shift)
+        if acyclic(rows):
+            break
+        if bottom:
+            rows.strips["n"].pop()
+        if top:
+            rows.strips["p"].pop()
+        rows.next = dict(saved)
+    else:
+        raise AssertionError(f"no place for the pair at column {at}")
+    rows.align(extra)
+
+
+def upper_rows():
+    """go, the enable, the two selectors around held, stage 2, clkc, then the bias"""
+    rows = Rows()
+    pair(rows, p(2, ["vdd", None, None, "go"], ["valid", "sample_d", "done"]),
+         n(1, ["vss", "go", "vss", "go"], ["valid", "sample_d", "done"]))
+    pair(rows, p(0.84, ["en", "vdd"], ["sample_d"]), n(0.42, ["en", "vss"], ["sample_d"]))
+    pair(rows, p(0.84, ["validb", "vdd"], ["valid"]), n(0.42, ["validb", "vss"], ["valid"]))
+
+    # held between the selectors, so its latch node stays light
+    pair(rows, p(0.42, ["ab", "changed", "aa"], ["heldb", "held"]), n(0.42, ["ab", "changed", "aa"], ["held", "heldb"]))
+    pair(rows, p(0.84, ["vdd", None, "heldb"], ["aa", "validb"]),
+         n(0.42, ["vss", None, "heldb", None, "vss"], ["aa", "valid", "validb", "held"]))
+    pair(rows, p(0.42, ["vdd", None, None, "heldb"], ["sample_d", "valid", "held"]),
+         n(0.42, ["heldb", "vss"], ["sample_d"]))
+    pair(rows, p(0.84, ["held", "vdd"], ["heldb"]), n(0.42, ["held", "vss"], ["heldb"]))
+    pair(rows, p(0.42, ["ba", "same", "bb"], ["heldb", "held"]), n(0.42, ["ba", "same", "bb"], ["held", "heldb"]))
+
+    # stage 2 and clkc
+    pair(rows, None, n(2, ["tail2", "vss", "tail2", "vss"], ["nstarve"] * 3, l=0.5))
+    pair(rows, p(1, ["slow2", "vdd"], ["fast1"]), n(1, ["tail2", "slow2"], ["fast1"]))
+    pair(rows, p(2, ["fast2", "vdd"], ["slow2"], left=True), n(1, ["fast2", "vss"], ["slow2"], left=True))
+    unit = rows.next["n"] - 4
+    pair(rows, p(2, ["vdd", "clkb", "vdd"], ["go", "fast2"]), n(3, ["clkb", None, "vss"], ["go", "fast2"]))
+    pair(rows, p(3, ["vdd", "clkc", "vdd"], ["clkb", "clkb"]), n(1.5, ["vss", "clkc", "vss"], ["clkb", "clkb"]))
+
+    # bias: start-up pull-up along the PMOS row, the bias NMOS below it
+    rows.align(1)
+    pullup = rows.put("p", p(0.42, ["vdd", None, None, "kick"], ["vss"] * 3, l=8, left=True))
+    rows.feed("n", "vss", pullup.col0)
+    rows.put("n", n(4, ["nbias", "vss"], ["nbias"], l=1), pullup.col0 + 2)
+    rows.put("n", n(4, ["sdeg", "pbias", "sdeg"], ["nbias", "nbias"], l=1, lvt=True))
+    rows.put("n", n(2, ["kick", "vss"], ["nbias"], l=0.5))
+    rows.put("n", n(0.42, ["pbias", "vss"], ["kick"], l=0.5))
+    switch = n(0.42, ["sdeg"] + [None] * 7 + ["vss"], ["vdd"] * 8)
+    rows.put("n", switch, max(rows.next["n"], pullup.col0 + pullup.span + 2 - switch.span))
+    rows.feed("p", "vdd", switch.col0 + switch.span - 1)
+    rows.align(1)
+    pair(rows, p(4, ["pbias", "vdd", "nbias"], ["pbias", "pbias"], l=0.5), n(2, ["nstarve", "vss"], ["nstarve"], l=0.5))
+    pair(rows, p(4, ["vdd", "nstarve"], ["pbias"], l=0.5), None)
+    return rows, unit
+
+
+def main_rows():
+    """the two replica copies and, between them, stage 1"""
+    pairs = {"gpa": "gp", "gpb": "gp", "gna": "gn", "gnb": "gn", "repa": "rep", "repb": "rep"}
+    rows = Rows(pairs)
+
+    # replica copy a, outer edge inwards: preset, output, predriver, levels
+    copy_a = [
+        (p(0.42, ["vref", "repa"], ["en"], well="vref"), None),
+        (p(2.5, ["vref", None, "repa"], ["gpa", "gpa"], well="vref"),
+         n(0.5, ["vss", None, "repa"], ["gna", "gna"])),
+        (p(1.68, ["vdd", None, "gna"], ["sample_d", "step"]),
+         n(0.42, ["vss", "gna", "vss"], ["sample_d", "step"])),
+        (p(0.84, ["vdd", "gpa", "vdd"], ["step", "en"]),
+         n(1, ["gpa", None, "vss"], ["step", "en"])),
+        (p(0.84, ["ab", "vdd"], ["repa"]), n(0.42, ["ab", "vss"], ["repa"])),
+        (p(0.84, ["aa", "vdd"], ["ab"]), n(0.42, ["aa", "vss"], ["ab"])),
+    ]
+    placed = []
+    for index, (top, bottom) in enumerate(copy_a):
+        pair(rows, top, bottom, extra=4 if index == 1 else 0)
+        placed += [strip for strip in (top, bottom) if strip]
+    preset = placed[0]
+    inner_a = max(strip.col0 + strip.span - 1 for strip in placed)
+
+    # stage 1 between its inverter and its mirror, then the inverse step
+    pair(rows, p(2, ["vdd", "fast1"], ["slow1"]), n(1, ["vss", "fast1"], ["slow1"]))
+    unit = rows.next["n"] - 2
+    pair(rows, p(1, ["slow1", "vdd", "slow1", "vdd"], ["go", "same", "changed"]),
+         n(1, ["slow1", None, None, "tail1"], ["changed", "same", "go"]))
+    pair(rows, None, n(2, ["tail1", "vss", "tail1", "vss"], ["nstarve"] * 3, l=0.5))
+    pair(rows, p(0.84, ["stepb", "vdd"], ["step"]), n(0.42, ["stepb", "vss"], ["step"]))
+
+    # copy b, mirrored; its preset pulls down, from the place of copy a's pull-up
+    rows.align(1)
+    mirror = inner_a + rows.next["n"]
+    rename = {"gpa": "gpb", "gna": "gnb", "repa": "repb", "step": "stepb", "ab": "bb", "aa": "ba"}
+    for strip in placed[1:]:
+        rows.put(strip.kind, strip.mirrored(rename), mirror - (strip.col0 + strip.span - 1))
+    rows.put("n", n(0.42, ["repb", "vss"], ["sample_d"], left=True), mirror - (preset.col0 + preset.span - 1))
+    return rows, unit, mirror, preset.col0
+
+
+def net_columns(rows, shift=0):
+    """net -> columns of its channel terminals, moved by shift"""
+    out = {}
+    for taken in channel_terminals(rows).values():
+        for column, net in taken.items():
+            out.setdefault(net, []).append(column + shift)
+    return out
+
+
+def lt_delay(layout):
+    c = Cell(layout, "lt_delay")
+    main, unit1, mirror, outer = main_rows()
+    upper, unit2 = upper_rows()
+    array = REPLICA_COLS * UNIT_PITCH - 0.84
+    repa = round((col(outer) + array / 2) / PITCH)
+
+    # stage 1's unit stays 2 um clear of copy b's sheet
+    sheet = col(mirror - repa) - array / 2 - 0.6
+    unit1 = min(unit1, math.floor((sheet - 2.0 - UNIT / 2 - 0.14) / PITCH))
+    drops = [("repa", repa), ("slow1", unit1), ("repb", mirror - repa)]
+
+    # Upper pair over the middle, held above stage 1. Each net between the
+    # pairs rises where it lengthens its two tracks least, three columns from
+    # any other met4; fast1 rises within stage 2's reach, clear of held.
+    below = net_columns(main)
+    shift = min(below["slow1"]) - min(net_columns(upper)["heldb"])
+    above = net_columns(upper, shift)
+    rising = drops + [("slow2", unit2 + shift)]
+    links = []
+    for net in ("changed", "same", "aa", "ab", "ba", "bb", "fast1", "go", "nstarve", "en", "sample_d"):
+        def cost(k):
+            return (max(below[net] + [k]) - min(below[net] + [k])) + (max(above[net] + [k]) - min(above[net] + [k]))
+        reach = above[net] if net == "fast1" else below[net] + above[net]
+        free = [k for k in range(min(reach) - 15, max(reach) + 16) if all(abs(k - j) >= 3 for _, j in rising)]
+        links.append((net, min(free, key=cost)))
+        rising.append(links[-1])
+    upper_drops = [(net, k - shift) for net, k in links] + [("slow2", unit2)]
+
+    ports = ["sample_d", "step"]
+    frame = draw_rows(c, main, drops + links, ports, main.pairs, EXPRESS, APART)
+    sub = Cell(layout, "lt_delay_upper")
+    inner = draw_rows(sub, upper, upper_drops, ["valid", "done", "clkc"], express=["held"], apart=APART)
+    mim_single(sub, col(unit2), inner["vss"], inner["tracks"]["slow2"])
+
+    # The upper pair is drawn upright and flipped onto the main one; vdd joins
+    # the two n-well rails on met1, and the two substrate rails meet on met4.
+    dy = frame["rail"] + PAIR_GAP + inner["rail"]
+    c.cell.insert(kdb.DCellInstArray(sub.cell.cell_index(), kdb.DTrans(kdb.DTrans.M0, kdb.DVector(col(shift), dy))))
+    c.cell.flatten(True)
+    x0 = max(frame["left"], inner["left"] + col(shift))
+    x1 = min(frame["right"], inner["right"] + col(shift))
+    c.box("met1", x0, frame["bus"], x1, dy - inner["rail"])
+    for net, k in links:
+        c.box("met4", col(k) - 0.2, frame["tracks"][net], col(k) + 0.2, dy - inner["tracks"][net])
+    busy = [col(k) for _, k in rising] + frame["met4"]
+    sheets = [(col(k) - array / 2 - 2, col(k) + array / 2 + 2) for net, k in drops if net.startswith("rep")]
+    spots = [x for x in (col(k) for k in range(round(x0 / PITCH) + 2, round(x1 / PITCH)))
+             if all(abs(x - b) > 1.4 for b in busy) and not any(a < x < b for a, b in sheets)]
+    assert spots, f"no room for the ground strap between {x0:.2f} and {x1:.2f}: {sorted(busy)} {sheets}"
+    x_ground = spots[0]
+    y_low, y_high = frame["vss"], dy - inner["vss"]
+    for y in (y_low, y_high):
+        for x in (x_ground - 0.25, x_ground + 0.25):
+            via_stack(c, x, y, 4)
+        c.box("met2", x_ground - 0.435, y - 0.14, x_ground + 0.435, y + 0.14)
+    c.box("met4", x_ground - 0.5, y_low - 0.25, x_ground + 0.5, y_high + 0.25)
+
+    # replica loads on a sheet each, stage 1's unit on its own plate
+    y_top = frame["vss"] - RAIL / 2 - 1.2
+    for net, column in drops:
+        if net.startswith("rep"):
+            x0, y0, x1, _ = mim_array(c, col(column) - array / 2, y_top, REPLICA_ROWS, REPLICA_COLS,
+                                      frame["tracks"][net])
+            c.box("met3", x0 - 0.6, y0 - 0.6, x1 + 0.6, frame["vss"] + 0.2)
+            for x in spread(x0 - 0.3, x1 + 0.3, 0.4, 1.2):
+                via1(c, x, frame["vss"])
+                via2(c, x, frame["vss"])
+    mim_single(c, col(unit1), frame["vss"], frame["tracks"]["slow1"])
+
+    c.pin("met1", frame["left"] + 1, frame["vss"], "vss")
+    c.pin("met1", frame["left"] + 1, frame["bus"], "vdd")
+    c.pin("met2", frame["left"] + 1, frame["rail"], "vref")
+    return c
+
+
+# ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
-CELLS = {"lt_comparator": lt_comparator, "lt_valid": lt_valid}
+CELLS = {"lt_comparator": lt_comparator, "lt_valid": lt_valid, "lt_delay": lt_delay}
 
 
 def main(argv):

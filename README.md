@@ -69,25 +69,31 @@ yet, are listed in signoff/pending with their reasons and figures.
 
 ### Drawn core
 
-lt_comparator and lt_valid are drawn by layout/lt_core.py and signed off in
-signoff/lt_core.toml: zero DRC errors in KLayout's deck and Magic's full
-rules, an LVS match, and one row on each block with its extracted netlist.
-lt_delay is not drawn yet. The converter benches now simulate both cells
-extracted. The table below gives the figures of one `signoff run
-signoff/lt_core.toml` and of comp_delay and comp_noise run at tt alone
-(`signoff sim`); conv16 and sine64 have not been rerun on the extracted
-cells.
+lt_comparator, lt_valid and lt_delay are drawn by layout/lt_core.py and
+checked in signoff/lt_core.toml: zero DRC errors in KLayout's deck and
+Magic's full rules, an LVS match, and one row on each block with its
+extracted netlist. lt_delay misses its row (signoff/pending). The converter
+benches now simulate all three cells extracted. The table below gives the
+figures of one `signoff run signoff/lt_core.toml`, of comp_delay and
+startup run at tt alone and of settle at tt and ss_hot (`signoff sim`);
+comp_noise was taken before
+lt_delay was drawn, and conv16 and sine64 have not been rerun on the
+extracted cells.
 
 | figure | limit | value | where | source |
 |---|---|---|---|---|
 | comparator decision at 1 mV into lt_valid (core_comp) | at most 2 ns | 0.287 ns at ff_cold, 1.065 ns | ss_cold | extracted |
 | dec settled after valid (core_valid) | at most 0.14 ns | 0.082 ns at ff_cold, 0.135 ns | ss_cold | extracted |
-| comparator decision in the self-timed loop (comp_delay) | at most 2 ns | 0.410 ns | tt | extracted core, lt_delay schematic |
-| dec lead at the controller clock (comp_delay) | | 0.406 ns | tt | extracted core, lt_delay schematic |
-| comparator input-referred noise, .noise estimate (comp_noise) | at most 1 mV | 0.356 mV | tt | extracted, estimate |
-| area of lt_comparator, lt_valid | | 152 um2, 128 um2 | | layout |
+| delay-cell wait, step to clkc (core_delay) | at most 2.5 ns | 1.82 ns at ff_cold, 2.55 ns at tt, 4.28 ns | ss_cold | extracted, missed |
+| comparator decision in the self-timed loop (comp_delay) | at most 2 ns | 0.502 ns | tt | extracted core |
+| dec lead at the controller clock (comp_delay) | | 0.619 ns | tt | extracted core |
+| bit-cycle delay, valid falling to the next clkc (comp_delay) | | 3.217 ns | tt | extracted core |
+| delay-cell first clkc after sample_d falls (startup) | | 2.94 ns | tt | extracted core |
+| DAC settling residue at a decision (settle) | at most 0.25 LSB | 0.046 LSB at tt, 0.041 LSB | ss_hot | transistors, extracted core |
+| comparator input-referred noise, .noise estimate (comp_noise) | at most 1 mV | 0.356 mV | tt | extracted, lt_delay schematic, estimate |
+| area of lt_comparator, lt_valid, lt_delay | | 152 um2, 128 um2, 3772 um2 | | layout |
 
-![lt_comparator (left) and lt_valid (right), from layout/lt_core_png.py](doc/lt_core_layout.png)
+![lt_comparator, lt_valid and lt_delay, left to right, from layout/lt_core_png.py](doc/lt_core_layout.png)
 
 ## Commands
 
