@@ -313,9 +313,8 @@ met3 lines over the rows, so each channel has nine tracks. The wait is 2.55 ns
 at tt, 4.28 ns at ss_cold and 1.82 ns at ff_cold, against 1.56, 2.73 and
 1.15 ns on the schematic, and the schematic with all extracted loads lumped
 on it gives 4.12 ns at ss_cold. The remaining gap is load on minimum-size
-nodes, which placement cannot remove, so core_wait stays open until the cell
-is re-centred on drawn loads (for example the two stage units and the
-starter's inverter sizes). Each replica node carries 18 fF of wire, 14.5 fF
+nodes, which placement cannot remove; the cell was then re-centred on its
+drawn loads (3.8). Each replica node carries 18 fF of wire, 14.5 fF
 of it to vss, mostly from the edges of the met4 top plates over the
 bottom-plate sheet, which adds about 20 % to its 32 units.
 
@@ -345,3 +344,28 @@ met4 substrate strap laid over a met4 join shorted en to vss; LVS caught both.
 An express line 0.39 um from the 8 um sheet broke the 0.4 um wide-metal
 spacing.
 
+3.8 Delay cell re-centred on its drawn loads
+--------------------------------------------
+The drawn cell of 3.5 waited 4.28 ns at ss_cold, and with that wait the
+conversion at ss_cold did not end within the 75 ns of the settle bench. The
+settling residue showed the wait to be far longer than the array needs: 0.031
+LSB at ss_hot and 0.039 LSB at ff_cold. Development runs of core_delay on the
+extracted netlist, with devices edited in it, gave at ss_cold:
+
+* both stage units removed: 3.89 ns;
+* stage 2 removed as well, clkc taken from stage 1: 3.48 ns;
+* the inverse-step inverter and the four level detectors at twice the
+  minimum, since they drive copy b's predriver and the selectors through
+  4 to 12 fF of wire: 3.14 ns;
+* the replica's output devices one each, at half the bit-6 width, in place
+  of two in series at the full width: 2.28 ns, and 2.17 ns at ss_hot.
+
+With the last, the settle bench at ss_hot gave 0.299 LSB on the bit-6 plate
+(decision 5 of both conversions), where the other plates stayed under
+0.05 LSB: the 0.5 um NMOS of that slice settled about twice as slowly as the
+slices above it, as in 1.12. The bit-6 slice now has bit 7's devices, and
+the replica keeps the old bit-6 sizes, so it is slower than the slice by
+about two. The same runs then gave 0.104 LSB at ss_hot (bit-8 plate),
+0.038 LSB at ss_cold and 0.038 LSB at ff_cold. The cell was redrawn with
+these changes (one stage, no stage units, single output devices), and
+lt_core passes DRC and LVS, with core_wait 2.34 ns at ss_cold.

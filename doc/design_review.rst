@@ -133,10 +133,12 @@ otherwise.
      - high, conversion time
      - The controller toggles step on every decision; step drives two
        copies of the bit-6 driver slice with their 32 units in lt_delay, and
-       the starved stages, now one load unit each, start once valid has
-       fallen and both copies have switched. The wait then holds the
-       controller's clock-to-output and the drivers at the corner itself
-       (design notes, 1.11).
+       one starved stage starts once valid has fallen and both copies have
+       switched. The wait then holds the controller's clock-to-output and
+       the drivers at the corner itself (design notes, 1.11). Once drawn,
+       the cell was re-centred on its wire loads: one stage with no load
+       unit, and the level detectors at twice the minimum (design notes,
+       3.8).
      - conv16 at every corner (conv_time, conv_12m5); the crossings
        (doc/crossings.rst).
      - STATE_R4
@@ -147,8 +149,10 @@ otherwise.
        controller cuts the settling short.
      - medium, skewed process
      - Every decision waits for one PMOS pull-up and one NMOS pull-down of
-       the replica. Its output devices are two in series, so more of the wait
-       tracks the slowest slice itself (design notes, 1.12).
+       the replica. Its copies have half the bit-6 output width, so most of
+       the wait tracks the slice's own devices, and the bit-6 slice, whose
+       0.5 um NMOS settled slowest at 85 C, has bit 7's devices (design
+       notes, 1.12 and 3.8).
      - settle (conv_settle) at every corner; the crossings at sf and fs and
        with a fast loop against the slow controller (doc/crossings.rst).
      - STATE_R5

@@ -884,30 +884,17 @@ def mim_array(c, x0, y_top, rows, cols, y_to):
     return xs[0] - UNIT / 2, ys[-1] - UNIT / 2, xs[-1] + UNIT / 2, y_top
 
 
-def mim_single(c, x, y_rail, y_to):
-    """one unit below a substrate rail, its bottom plate tied to the rail by a
-    met3 leg beside the top-plate strap rather than under it"""
-    y = y_rail - RAIL / 2 - 0.9 - UNIT / 2
-    mim_unit(c, x, y, UNIT)
-    leg = x - UNIT / 2 - 0.14 + 0.2
-    c.box("met3", leg - 0.2, y, leg + 0.2, y_rail + 0.2)
-    via1(c, leg, y_rail)
-    via2(c, leg, y_rail)
-    c.box("met4", x - 0.15, y, x + 0.15, y_to)
-
-
 # ----------------------------------------------------------------------------
 # lt_delay
 # ----------------------------------------------------------------------------
 # Two row pairs. The main pair holds the two DAC replica copies at its ends,
 # mirrored about the centre, each with its output devices in an n-well on
-# vref at the outer edge, and between them stage 1 with its inverter and
-# mirror. The upper pair holds go, the enable, the two selectors on either
-# side of held, stage 2, clkc and the bias, and is flipped so that both pairs
-# face each other with their n-wells. Nets between the pairs rise on met4.
-# The replica loads and stage 1's unit lie below the main substrate rail,
-# stage 2's unit above the upper one, each unit a separate 1 um x 1 um capm
-# with its top plate taken up on met4 to its track.
+# vref at the outer edge, and between them the starved stage with its
+# inverter and mirror. The upper pair holds go, the enable, the two selectors
+# on either side of held, clkc and the bias, and is flipped so that both
+# pairs face each other with their n-wells. Nets between the pairs rise on
+# met4. The replica loads lie below the main substrate rail, each unit a
+# separate 1 um x 1 um capm with its top plate taken up on met4 to its track.
 REPLICA_ROWS = 8
 REPLICA_COLS = 4
 PAIR_GAP = 2.1           # main vref rail to the upper vdd rail, for n-well spacing
@@ -917,8 +904,8 @@ EXPRESS  = ("sample_d", "en")
 # Coupling between held and heldb, across the held inverter, kept the latch
 # from taking a new value within the valid pulse at ss_cold.
 APART = [("held", "heldb"), ("repa", "ab"), ("ab", "aa"), ("repb", "bb"), ("bb", "ba"),
-         ("changed", "slow1"), ("same", "slow1"), ("slow1", "fast1"), ("fast1", "slow2"),
-         ("slow2", "fast2"), ("fast2", "clkb"), ("clkb", "clkc"), ("step", "stepb")]
+         ("changed", "slow1"), ("same", "slow1"), ("slow1", "fast1"), ("fast1", "clkb"),
+         ("clkb", "clkc"), ("step", "stepb")]
 
 
 def p(w, regions, gates, l=0.15, **options):
@@ -954,7 +941,7 @@ def pair(rows, top, bottom, extra=0, at=None):
 
 
 def upper_rows():
-    """go, the enable, the two selectors around held, stage 2, clkc, then the bias"""
+    """go, the enable, the two selectors around held, clkc, then the bias"""
     rows = Rows()
     pair(rows, p(2, ["vdd", None, None, "go"], ["valid", "sample_d", "done"]),
          n(1, ["vss", "go", "vss", "go"], ["valid", "sample_d", "done"]))
@@ -970,12 +957,8 @@ def upper_rows():
     pair(rows, p(0.84, ["held", "vdd"], ["heldb"]), n(0.42, ["held", "vss"], ["heldb"]))
     pair(rows, p(0.42, ["ba", "same", "bb"], ["heldb", "held"]), n(0.42, ["ba", "same", "bb"], ["held", "heldb"]))
 
-    # stage 2 and clkc
-    pair(rows, None, n(2, ["tail2", "vss", "tail2", "vss"], ["nstarve"] * 3, l=0.5))
-    pair(rows, p(1, ["slow2", "vdd"], ["fast1"]), n(1, ["tail2", "slow2"], ["fast1"]))
-    pair(rows, p(2, ["fast2", "vdd"], ["slow2"], left=True), n(1, ["fast2", "vss"], ["slow2"], left=True))
-    unit = rows.next["n"] - 4
-    pair(rows, p(2, ["vdd", "clkb", "vdd"], ["go", "fast2"]), n(3, ["clkb", None, "vss"], ["go", "fast2"]))
+    # clkc
+    pair(rows, p(2, ["vdd", "clkb", "vdd"], ["go", "fast1"]), n(3, ["clkb", None, "vss"], ["go", "fast1"]))
     pair(rows, p(3, ["vdd", "clkc", "vdd"], ["clkb", "clkb"]), n(1.5, ["vss", "clkc", "vss"], ["clkb", "clkb"]))
 
     # bias: start-up pull-up along the PMOS row, the bias NMOS below it
@@ -992,7 +975,7 @@ def upper_rows():
     rows.align(1)
     pair(rows, p(4, ["pbias", "vdd", "nbias"], ["pbias", "pbias"], l=0.5), n(2, ["nstarve", "vss"], ["nstarve"], l=0.5))
     pair(rows, p(4, ["vdd", "nstarve"], ["pbias"], l=0.5), None)
-    return rows, unit
+    return rows
 
 
 def main_rows():
@@ -1003,14 +986,14 @@ def main_rows():
     # replica copy a, outer edge inwards: preset, output, predriver, levels
     copy_a = [
         (p(0.42, ["vref", "repa"], ["en"], well="vref"), None),
-        (p(2.5, ["vref", None, "repa"], ["gpa", "gpa"], well="vref"),
-         n(0.5, ["vss", None, "repa"], ["gna", "gna"])),
+        (p(2.5, ["vref", "repa"], ["gpa"], well="vref"),
+         n(0.5, ["vss", "repa"], ["gna"])),
         (p(1.68, ["vdd", None, "gna"], ["sample_d", "step"]),
          n(0.42, ["vss", "gna", "vss"], ["sample_d", "step"])),
         (p(0.84, ["vdd", "gpa", "vdd"], ["step", "en"]),
          n(1, ["gpa", None, "vss"], ["step", "en"])),
-        (p(0.84, ["ab", "vdd"], ["repa"]), n(0.42, ["ab", "vss"], ["repa"])),
-        (p(0.84, ["aa", "vdd"], ["ab"]), n(0.42, ["aa", "vss"], ["ab"])),
+        (p(1.68, ["ab", "vdd"], ["repa"]), n(0.84, ["ab", "vss"], ["repa"])),
+        (p(1.68, ["aa", "vdd"], ["ab"]), n(0.84, ["aa", "vss"], ["ab"])),
     ]
     placed = []
     for index, (top, bottom) in enumerate(copy_a):
@@ -1021,11 +1004,10 @@ def main_rows():
 
     # stage 1 between its inverter and its mirror, then the inverse step
     pair(rows, p(2, ["vdd", "fast1"], ["slow1"]), n(1, ["vss", "fast1"], ["slow1"]))
-    unit = rows.next["n"] - 2
     pair(rows, p(1, ["slow1", "vdd", "slow1", "vdd"], ["go", "same", "changed"]),
          n(1, ["slow1", None, None, "tail1"], ["changed", "same", "go"]))
     pair(rows, None, n(2, ["tail1", "vss", "tail1", "vss"], ["nstarve"] * 3, l=0.5))
-    pair(rows, p(0.84, ["stepb", "vdd"], ["step"]), n(0.42, ["stepb", "vss"], ["step"]))
+    pair(rows, p(1.68, ["stepb", "vdd"], ["step"]), n(0.84, ["stepb", "vss"], ["step"]))
 
     # copy b, mirrored; its preset pulls down, from the place of copy a's pull-up
     rows.align(1)
@@ -1034,7 +1016,7 @@ def main_rows():
     for strip in placed[1:]:
         rows.put(strip.kind, strip.mirrored(rename), mirror - (strip.col0 + strip.span - 1))
     rows.put("n", n(0.42, ["repb", "vss"], ["sample_d"], left=True), mirror - (preset.col0 + preset.span - 1))
-    return rows, unit, mirror, preset.col0
+    return rows, mirror, preset.col0
 
 
 def net_columns(rows, shift=0):
@@ -1048,23 +1030,19 @@ def net_columns(rows, shift=0):
 
 def lt_delay(layout):
     c = Cell(layout, "lt_delay")
-    main, unit1, mirror, outer = main_rows()
-    upper, unit2 = upper_rows()
+    main, mirror, outer = main_rows()
+    upper = upper_rows()
     array = REPLICA_COLS * UNIT_PITCH - 0.84
     repa = round((col(outer) + array / 2) / PITCH)
-
-    # stage 1's unit stays 2 um clear of copy b's sheet
-    sheet = col(mirror - repa) - array / 2 - 0.6
-    unit1 = min(unit1, math.floor((sheet - 2.0 - UNIT / 2 - 0.14) / PITCH))
-    drops = [("repa", repa), ("slow1", unit1), ("repb", mirror - repa)]
+    drops = [("repa", repa), ("repb", mirror - repa)]
 
     # Upper pair over the middle, held above stage 1. Each net between the
     # pairs rises where it lengthens its two tracks least, three columns from
-    # any other met4; fast1 rises within stage 2's reach, clear of held.
+    # any other met4; fast1 rises within reach of the clkc gate, clear of held.
     below = net_columns(main)
     shift = min(below["slow1"]) - min(net_columns(upper)["heldb"])
     above = net_columns(upper, shift)
-    rising = drops + [("slow2", unit2 + shift)]
+    rising = list(drops)
     links = []
     for net in ("changed", "same", "aa", "ab", "ba", "bb", "fast1", "go", "nstarve", "en", "sample_d"):
         def cost(k):
@@ -1073,13 +1051,12 @@ def lt_delay(layout):
         free = [k for k in range(min(reach) - 15, max(reach) + 16) if all(abs(k - j) >= 3 for _, j in rising)]
         links.append((net, min(free, key=cost)))
         rising.append(links[-1])
-    upper_drops = [(net, k - shift) for net, k in links] + [("slow2", unit2)]
+    upper_drops = [(net, k - shift) for net, k in links]
 
     ports = ["sample_d", "step"]
     frame = draw_rows(c, main, drops + links, ports, main.pairs, EXPRESS, APART)
     sub = Cell(layout, "lt_delay_upper")
     inner = draw_rows(sub, upper, upper_drops, ["valid", "done", "clkc"], express=["held"], apart=APART)
-    mim_single(sub, col(unit2), inner["vss"], inner["tracks"]["slow2"])
 
     # The upper pair is drawn upright and flipped onto the main one; vdd joins
     # the two n-well rails on met1, and the two substrate rails meet on met4.
@@ -1104,7 +1081,7 @@ def lt_delay(layout):
         c.box("met2", x_ground - 0.435, y - 0.14, x_ground + 0.435, y + 0.14)
     c.box("met4", x_ground - 0.5, y_low - 0.25, x_ground + 0.5, y_high + 0.25)
 
-    # replica loads on a sheet each, stage 1's unit on its own plate
+    # replica loads on a sheet each
     y_top = frame["vss"] - RAIL / 2 - 1.2
     for net, column in drops:
         if net.startswith("rep"):
@@ -1114,7 +1091,6 @@ def lt_delay(layout):
             for x in spread(x0 - 0.3, x1 + 0.3, 0.4, 1.2):
                 via1(c, x, frame["vss"])
                 via2(c, x, frame["vss"])
-    mim_single(c, col(unit1), frame["vss"], frame["tracks"]["slow1"])
 
     c.pin("met1", frame["left"] + 1, frame["vss"], "vss")
     c.pin("met1", frame["left"] + 1, frame["bus"], "vdd")
