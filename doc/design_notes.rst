@@ -226,6 +226,11 @@ comparator's tail had turned on and its kickback had moved the top plates,
 and so the bottom plates: at ff_cold the residue was 0.001 LSB 0.4 ns before
 the edge and 0.5 LSB just after it. The settle bench reads the residue where
 clkc crosses 10 % of the supply, ahead of the kickback, at reltol 1e-4.
+A tighter tolerance leaves the figure in place: the same deck of commit
+449e007 at ss_hot, run by hand with only reltol changed, read 0.0967 LSB at
+1e-4 and 0.0970 LSB at 5e-5, both on decision 3. At 2e-5 and 1e-5 the solver
+stopped at 1.09 ns with too small a step on the board node of the VDD pin
+model, so those runs gave no figure.
 
 2.7 Controller outputs beyond 32 bits misread
 ---------------------------------------------
@@ -369,3 +374,42 @@ about two. The same runs then gave 0.104 LSB at ss_hot (bit-8 plate),
 0.038 LSB at ss_cold and 0.038 LSB at ff_cold. The cell was redrawn with
 these changes (one stage, no stage units, single output devices), and
 lt_core passes DRC and LVS, with core_wait 2.34 ns at ss_cold.
+`signoff sim` runs of conv16 and settle on the extracted core of commit
+449e007 then gave the figures in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - conversion time
+     - error after fit
+     - same at 12.5 MS/s
+     - settling residue
+   * - tt
+     - 36.3 ns
+     - 0.85 LSB
+     - 0.74 LSB
+     - 0.037 LSB
+   * - ss_cold
+     - 57.3 ns
+     - 1.14 LSB
+     - 1.33 LSB
+     - 0.038 LSB
+   * - ss_hot
+     - 53.6 ns
+     - 0.73 LSB
+     - 0.86 LSB
+     - 0.097 LSB
+   * - ff_cold
+     - 26.0 ns
+     - 1.53 LSB
+     - 1.35 LSB
+     - 0.039 LSB
+
+Every conversion ends inside the 60 ns that 12.5 MS/s leaves. The error at
+ff_cold is 0.03 LSB above the 1.5 LSB aimed for, though inside the 2 LSB
+limit. It sits in the two samples at +-0.446 V (codes 652 and 370), whose
+residuals after the fit are the largest of the record at every corner
+(-0.36 and +0.74 LSB at tt, -1.53 and +1.28 LSB at ff_cold), which points to
+a fixed transfer error near those codes rather than to timing. Its cause is
+not traced yet; the model's terms are to split it.

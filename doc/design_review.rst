@@ -41,7 +41,7 @@ otherwise.
      - comp_delay checks the decided sign and prints dec_lead_ns. conv16
        prints dec_lead_ns and dec_slack_ns against the synthesised dec setup
        (project row conv_dec_slack). The flow's hold slack comes with the flow.
-     - open at ss_cold and ss_hot (signoff/pending)
+     - met at all four corners (dec_slack_ns 0.141 ns worst, ss_cold)
    * - F3
      - One enable for both driver gates lets the 0-bit NMOS pull the input
        to ground through the TGs in track, or float the plates in convert.
@@ -55,13 +55,13 @@ otherwise.
        predriver; a resistor-set delay at res low against cap high leaves the
        DAC about 5 tau (1.4 LSB at decision 2).
      - high, corners and DNL
-     - Delay cell starved by a mirror biased through a copy of the DAC's
-       switch device into MIM units; d_cosim delay from the synthesised
-       clock-to-DAC at the corner's Liberty; bridge edges from the Liberty
-       transition; ten load units sized from the tt residue.
-     - conv16 prints settle_err_lsb at every corner (project row
-       conv_settle, 0.25 LSB).
-     - met at all four corners (0.18 LSB worst, ff_cold)
+     - The wait covers a replica of a driver slice with its units, switched
+       by the controller's own step output, then one starved stage (R4,
+       R5); d_cosim delay from the synthesised clock-to-DAC at the corner's
+       Liberty; bridge edges from the Liberty transition.
+     - settle prints the residue at every corner (project row conv_settle,
+       0.25 LSB).
+     - met at all four corners (0.097 LSB worst, ss_hot)
    * - F5
      - Keeping the falling-edge order on SAMPLE rising closes the TGs while
        drivers drive and top plates float, kicking the top plates to about
@@ -240,4 +240,5 @@ otherwise.
      - Per-bit multiplexer on dec in the RTL and a longer clock chain; the
        logic closure (restructured dec path, clock tree) is still to come.
      - conv_dec_slack at every corner.
-     - open at ss (see F2)
+     - met at all four corners (see F2); the logic closure of the flow is
+       still to come
