@@ -40,7 +40,7 @@ def simulate(job):
     log.parent.mkdir(parents=True, exist_ok=True)
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(folder), "-j", "1"]
     if bench == "mismatch":
-        command += ["--samples", "1"]
+        command += ["--samples", "2"]
     with open(log, "w") as stream:
         done = subprocess.run(command, cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT)
     print(f"crossings: {bench} at {corner} done (exit {done.returncode})", flush=True)

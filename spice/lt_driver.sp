@@ -35,13 +35,14 @@ cw_gn gn   vss 1f
 * ---------------------------------------------------------------------------
 .subckt lt_driver vdd vss vref drv_en drv_en_b bit9 bit8 bit7 bit6 bit5 bit4 bit3 bit2 bit1 bit0 bot9 bot8 bot7 bot6 bot5 bot4 bot3 bot2 bot1 bot0
 
-* slices: equal tau of about 150 ps at tt (0.85 kohm um NMOS, 4.3 kohm um
-* PMOS at 1.6 V) down to minimum width, where the LSB slices settle faster;
-* bit 6 has bit 7's devices, since at 0.5 um its NMOS settled slowest of the
-* array at 85 C
-x9 vdd vss vref drv_en drv_en_b bit9 bot9 lt_driver_slice wp=20   wn=4    wpre=4
-x8 vdd vss vref drv_en drv_en_b bit8 bot8 lt_driver_slice wp=10   wn=2    wpre=2
-x7 vdd vss vref drv_en drv_en_b bit7 bot7 lt_driver_slice wp=5    wn=1    wpre=1
+* slices: bits 9 to 7 share a tau of about 120 ps at tt (0.85 kohm um NMOS,
+* 4.3 kohm um PMOS at 1.6 V), 1.25 times faster than the replica in lt_delay,
+* because the starved stage's share of the wait does not follow the capacitor
+* corner. Bit 6 keeps 5 um and 1 um, twice its share, since at 0.5 um its NMOS
+* settled slowest at 85 C. The LSB slices stop at minimum width.
+x9 vdd vss vref drv_en drv_en_b bit9 bot9 lt_driver_slice wp=25   wn=5    wpre=5
+x8 vdd vss vref drv_en drv_en_b bit8 bot8 lt_driver_slice wp=12.5 wn=2.5  wpre=2.5
+x7 vdd vss vref drv_en drv_en_b bit7 bot7 lt_driver_slice wp=6.25 wn=1.25 wpre=1.25
 x6 vdd vss vref drv_en drv_en_b bit6 bot6 lt_driver_slice wp=5    wn=1    wpre=1
 x5 vdd vss vref drv_en drv_en_b bit5 bot5 lt_driver_slice wp=1.25 wn=0.42 wpre=1
 x4 vdd vss vref drv_en drv_en_b bit4 bot4 lt_driver_slice wp=0.63 wn=0.42 wpre=1

@@ -5,9 +5,11 @@ general-purpose microcontroller on SKY130 (sky130A, 1.8 V devices). It runs
 from 1.71 to 1.89 V over -40 to 85 C with a 1.6 V board reference, which gives
 a 3.2 Vpp differential full scale and a 3.125 mV LSB. The bench supplies only
 the sample clock. After the sampling edge the comparator's own valid signal
-starts every bit cycle, and a current-starved delay cell, biased through a
-copy of the DAC's switch device and loaded by the DAC's own MIM unit, waits
-for the array to settle. There is no fast internal clock.
+starts every bit cycle. Each decision switches a replica of a DAC driver slice
+with its capacitor units, and a delay cell releases the next decision once
+the replica has switched and one current-starved stage, biased through a copy
+of the DAC's switch device, has timed the rest of the settling. There is no
+fast internal clock.
 
 The block diagram below shows the signal path from the pins to the output
 word.
@@ -21,9 +23,9 @@ word.
             | VCM, phases|             ||                        | clkc             |
             +--+------+--+     +-------++------+         +-------+--------+         |
  drv_en, drv_en_b     |sample_d| lt_driver x2  | VREF    | lt_delay       |<-valid--+
-               +------|------->| NAND/NOR and  | (1 nF,  | go = NOR3(valid|
-                      |        | split-gate inv|  damped)| sample_d, done)|<-done---+
-                      |        +-------^-------+         +----------------+         |
+               +------|------->| NAND/NOR and  | (1 nF,  | driver replica |
+                      |        | split-gate inv|  damped)| starved stage  |<-done---+
+                      |        +-------^-------+         +----------------+<-step---+
                       |                | dac_p, dac_n                               |
                       |        +-------+--------------------------------------------+--+
                       +------->| lt_sar (SystemVerilog) in d_cosim, clocked by delayed  |
