@@ -5,7 +5,9 @@
 """Runs each bench once at every crossing point of
 signoff/crossings/lizard-tick-crossings.toml through `signoff sim`, one run a
 core, and writes the figures and row verdicts that signoff printed into
-doc/crossings.rst. Failures are recorded like every other figure."""
+doc/crossings.rst. Failures are recorded like every other figure. A run
+with --bench reruns those benches only, and the document is written from the
+latest run of every bench, each with the commit it ran on."""
 
 import argparse
 import datetime
@@ -34,7 +36,7 @@ def crossing_corners():
 
 
 def simulate(job):
-    bench, corner = job
+    bench, corner, commit = job
     folder = OUT / corner / bench
     log = OUT / corner / f"{bench}.log"
     log.parent.mkdir(parents=True, exist_ok=True)
@@ -43,8 +45,24 @@ def simulate(job):
         command += ["--samples", "2"]
     with open(log, "w") as stream:
         done = subprocess.run(command, cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT)
+    (OUT / corner / f"{bench}.status").write_text(f"{done.returncode} {commit}\n")
     print(f"crossings: {bench} at {corner} done (exit {done.returncode})", flush=True)
     return bench, corner, done.returncode, log
+
+
+def collected(corners):
+    """Latest run of every bench at every point, as (bench, corner, status, log, commit)."""
+    results = []
+    for bench in BENCHES:
+        for corner in corners:
+            log = OUT / corner / f"{bench}.log"
+            status = OUT / corner / f"{bench}.status"
+            if not log.exists() or not status.exists():
+                results.append((bench, corner, "not run", log, "none"))
+                continue
+            code, commit = status.read_text().split()
+            results.append((bench, corner, code, log, commit))
+    return results
 
 
 def read_log(bench, corner, log):
@@ -72,7 +90,7 @@ def table(title, header, lines):
     return "\n".join(text) + "\n"
 
 
-def write_doc(results, commit):
+def write_doc(results):
     stamp = datetime.date.today().isoformat()
     parts = ["""=============================================
 lizard-tick crossing points
@@ -91,15 +109,18 @@ point, through `signoff sim`, on the netlists that the converter's own
 configuration names (the drawn cells extracted).
 """,
              f"""
-The figures below are from one run of `make crossings` on commit {commit}, {stamp}.
-Every figure and verdict is as signoff printed it, failures included.
+The figures below are from the latest run of each bench by `make crossings`,
+written on {stamp}, and each bench names the commit it ran on. Every figure
+and verdict is as signoff printed it, failures included.
 
 2. Results
 ==========
 """]
     by_bench = {}
-    for bench, corner, status, log in results:
+    commits = {}
+    for bench, corner, status, log, commit in results:
         by_bench.setdefault(bench, []).append((corner, status, log))
+        commits.setdefault(bench, set()).add(commit)
     number = 1
     for bench in BENCHES:
         if bench not in by_bench:
@@ -107,6 +128,9 @@ Every figure and verdict is as signoff printed it, failures included.
         lines, verdicts = [], []
         for corner, status, log in by_bench[bench]:
             figures, rows = read_log(bench, corner, log)
+            if status == "not run":
+                lines.append([corner, "", "not run"])
+                continue
             if not figures and not rows:
                 lines.append([corner, "", f"no figures (exit {status}, {log.relative_to(ROOT)})"])
             for (condition, name), value in sorted(figures.items()):
@@ -114,7 +138,9 @@ Every figure and verdict is as signoff printed it, failures included.
             for name, verdict, value, condition in rows:
                 verdicts.append([corner + (f" {condition}" if condition else ""), name, verdict, value])
         parts.append(f"\n2.{number} {bench}\n{'-' * (len(bench) + 4)}\n\n")
-        parts.append(f"The figures that {bench} printed at each point are listed below.\n\n")
+        ran_on = ", ".join(sorted(commits[bench]))
+        parts.append(f"The figures that {bench} printed at each point (commit {ran_on}) are "
+                     "listed below.\n\n")
         parts.append(table(f"{bench} figures", ["point", "figure", "value"], lines))
         if verdicts:
             parts.append(f"\nThe rows that {bench} feeds were judged as follows.\n\n")
@@ -132,14 +158,16 @@ def main():
     unknown = set(benches) - set(BENCHES)
     if unknown:
         raise SystemExit(f"unknown benches: {sorted(unknown)}")
-    jobs = [(bench, corner) for bench in benches for corner in crossing_corners()]
+    # the commit is read before the runs, since the checkout may move on meanwhile
+    commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT,
+                            capture_output=True, text=True).stdout.strip() or "unknown"
+    corners = crossing_corners()
+    jobs = [(bench, corner, commit) for bench in benches for corner in corners]
     # the long converter runs start first, so the short ones fill in round them
     jobs.sort(key=lambda job: job[0] != "conv16")
     with ThreadPoolExecutor(max(1, arguments.jobs)) as pool:
         results = list(pool.map(simulate, jobs))
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
-                            capture_output=True, text=True).stdout.strip() or "unknown"
-    write_doc(results, commit)
+    write_doc(collected(corners))
     failed = [f"{bench} at {corner}" for bench, corner, status, _ in results if status != 0]
     print(f"crossings: {len(results)} runs, {len(failed)} with a row missed or not measured", flush=True)
     for item in failed:

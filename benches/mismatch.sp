@@ -25,13 +25,15 @@ cinp   inp    vss    1.4p
 cinn   inn    vss    1.4p
 
 xcmp   vdd vss inp inn clkc outp outn lt_comparator
-xval   vdd vss outp outn dec valid     lt_valid
+xval   vdd vss outp outn dec decb valid lt_valid
 
 * controller-side loads
 xvb    valid  vss    vss    vdd    vdd    validbuf sky130_fd_sc_hd__buf_2
 xdb    dec    vss    vss    vdd    vdd    decbuf   sky130_fd_sc_hd__buf_2
+xdbb   decb   vss    vss    vdd    vdd    decbbuf  sky130_fd_sc_hd__buf_2
 xlv    validbuf lt_pin_load
 xld    decbuf   lt_pin_load
+xldb   decbbuf  lt_pin_load
 
 * ----------------------------------------------------------------------------
 * Both array sides, top plates held at VDD/2

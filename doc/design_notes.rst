@@ -177,6 +177,40 @@ output, as well as dec, so each DAC register sees dec through one
 multiplexer, and the setup fell to 0.58 ns at ss_n40C_1v60. The clock chain
 gained two dlygate4sd1_1, and the lead is now 0.72 ns at ss_cold.
 
+1.14 Settling short at fast devices with high capacitors
+--------------------------------------------------------
+The first run of the crossing points (commit 449e007 with the datasheet
+commit above it, doc/crossings.rst as it then stood) missed the settling row
+at the two points with fast devices and high passives, 0.306 LSB at
+ff_cold_rc_high and 0.337 LSB at ff_hot_low, on decisions 2 and 3. Both are
+pull-downs of the bit-9 and bit-8 plates, whose NMOS had the replica's width
+for its units. The replica follows the capacitor corner, but it answers at
+mid-swing, and the starved stage that times the remaining five to six time
+constants has MOS loads only, so at fast devices its share shrinks while the
+array's time constant grows with the capacitors. The output devices and
+predrivers of bits 9 to 7 are now 1.25 times wider, which the replica does not
+see, and development runs of settle gave 0.064 LSB at ff_cold_rc_high,
+0.119 LSB at ff_hot_low, 0.049 LSB at fs_hot, 0.036 LSB at ss_cold and
+0.031 LSB at ss_hot. A MIM unit on the starved stage would also have
+followed the corner, but the two stage units removed in 3.8 had cost 0.39 ns
+a decision at ss_cold.
+`signoff sim` runs of conv16 on commit 8d485cf then gave 36.3, 57.3, 53.6
+and 26.0 ns of conversion time and 0.85, 1.13, 0.72 and 1.52 LSB of error at
+tt, ss_cold, ss_hot and ff_cold, and settle gave 0.034 LSB at tt and 0.036 LSB
+at ff_cold.
+
+1.15 Fast analog against the slow controller's setup
+----------------------------------------------------
+The same run gave wrong codes at ff_cold_slow_logic (321 LSB after the fit,
+conv_dec_slack -0.063 ns). That point pairs the analog blocks at ff, 1.89 V
+and -40 C with the controller's Liberty at ss_n40C_1v60, so the clock chain
+(buf_2 and delay cells simulated at ff) gives dec a 0.53 ns lead, while the
+dec bridge waits for the ss setup of 0.595 ns. The chain and the flops share
+one die, whose process cannot be fast for one and slow for the other. The
+point stays in the crossings for the wait, which follows the controller's own
+step output, and its dec slack and error stay listed as misses
+(doc/design_review.rst, R12).
+
 2. Benches and measurement
 ==========================
 
