@@ -41,8 +41,6 @@ def simulate(job):
     log = OUT / corner / f"{bench}.log"
     log.parent.mkdir(parents=True, exist_ok=True)
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(folder), "-j", "1"]
-    if bench == "mismatch":
-        command += ["--samples", "2"]
     with open(log, "w") as stream:
         done = subprocess.run(command, cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT)
     (OUT / corner / f"{bench}.status").write_text(f"{done.returncode} {commit}\n")
@@ -153,7 +151,11 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     parser.add_argument("--bench", action="append", help="only these benches")
+    parser.add_argument("--report", action="store_true", help="rewrite the document only")
     arguments = parser.parse_args()
+    if arguments.report:
+        write_doc(collected(crossing_corners()))
+        return
     benches = arguments.bench or BENCHES
     unknown = set(benches) - set(BENCHES)
     if unknown:

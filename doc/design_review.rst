@@ -4,12 +4,13 @@ lizard-tick design review
 
 The plan was reviewed before any circuit was drawn, by reading it against the
 specification (faults F1 to F7), and a second reading added two more cases
-(R1, R2). A review of the first cut's results added R3 to R10. Bring-up of the
-transistor-level converter found three more (S1 to S3). The table below
-gives each finding with its failing case, its severity, the fix or the
-reason for none, the test or run that covers it and its state. Figures are
-from the runs named in the README's results table, except where a row says
-otherwise.
+(R1, R2). A review of the first cut's results added R3 to R10, and the
+crossing points added R11 and R12. Bring-up of the transistor-level converter
+found three more (S1 to S3). The table below gives each finding with its
+failing case, its severity, the fix or the reason for none, the test or run
+that covers it and its state. Figures are from the runs named in the README's
+results table, or from doc/crossings.rst for the crossing points, except
+where a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -123,8 +124,9 @@ otherwise.
        charge before it reaches the pins (design notes, 1.9).
      - lag prints lag_ns and lag_spread_ns at every corner (project rows
        lag_worst, 0.25 ns, and lag_spread, 0.064 ns); conv16's conv_error.
-     - fixed on the schematic in single-bench runs, not yet in a CI run
-       (lag 0.22 ns, conv16 1.15 LSB at ss_cold)
+     - fixed: conv16 1.13 LSB at ss_cold, lag LAG_WORST; at the crossing
+       points lag 0.07 to 0.17 ns and conv_error 1.54 LSB at worst
+       (ff_cold_rc_high)
    * - R4
      - conv_time misses at ss_cold (70.19 ns): the delay cell waited from
        valid falling, so it covered the controller and drivers at their
@@ -141,7 +143,9 @@ otherwise.
        3.8).
      - conv16 at every corner (conv_time, conv_12m5); the crossings
        (doc/crossings.rst).
-     - STATE_R4
+     - met: conv_time 57.3 ns at worst (ss_cold), inside the 60 ns of
+       12.5 MS/s at all four corners and at every crossing point (54.4 ns
+       at worst, ss_cold_rc_low); conv_12m5 1.34 LSB at worst (ff_cold)
    * - R5
      - The delay cell's bias copies the NMOS switch only, while the PMOS to
        VREF carries half of each time constant, so at a skewed process the
@@ -155,7 +159,9 @@ otherwise.
        notes, 1.12 and 3.8).
      - settle (conv_settle) at every corner; the crossings at sf and fs and
        with a fast loop against the slow controller (doc/crossings.rst).
-     - STATE_R5
+     - met: settle 0.036 LSB at worst over the corners; at the crossing
+       points 0.119 LSB at worst (ff_hot_low) after R11, 0.049 LSB at fs_hot
+       and 0.038 LSB at sf_cold
    * - R6
      - A late dec cannot show in any error row: dec reaches d_cosim through
        a 1 ps bridge and the simulated flops have no setup, so a capture
@@ -170,7 +176,8 @@ otherwise.
      - conv16 prints dec_slack_ns at every corner (conv_dec_slack); a
        development run with the lead 0.02 ns short of the setup at ss_cold
        gave wrong codes (design notes, 1.13).
-     - STATE_R6
+     - met at all four corners (0.141 ns at worst, ss_cold) and at every
+       crossing point but ff_cold_slow_logic (R12)
    * - R7
      - conv_settle measured the solver: on the same four conversions at tt
        the residue read 0.074 LSB with the present settings, 0.033 with a
@@ -182,7 +189,9 @@ otherwise.
        ahead of the comparator's kickback (design notes, 2.6).
      - settle at every corner (conv_settle); a run at reltol 1e-5 of the
        same bench (README).
-     - STATE_R7
+     - met: 0.036 LSB at worst (ff_cold); at ss_hot 0.0967 LSB at reltol
+       1e-4 and 0.0970 LSB at 5e-5 on commit 449e007 (design notes, 2.6);
+       reltol 2e-5 and 1e-5 did not converge
    * - R8
      - startup judged only the settling time of the bias, so a bias that
        starts at a wrong point passed, and no clkc was shown after power-up.
@@ -193,7 +202,7 @@ otherwise.
        one decision and stops (datasheet, section 3).
      - startup at every corner: rows bias_current (6 to 60 uA) and
        bias_first_clkc (exactly one edge).
-     - STATE_R8
+     - met: STARTUP_STATE
    * - R9
      - The README's main command failed on a fresh clone: make sine64 exited
        2 because model_agreement was not measured, no command installed the
@@ -206,7 +215,9 @@ otherwise.
        measured until the model exists). scipy is gone.
      - .ci/run calls make setup and make test in a clean clone; make sine64
        on a fresh clone (README).
-     - STATE_R9
+     - fixed: .ci/run ran make setup and make test in a clean clone with an
+       empty HOME, and make sine64 ran on a fresh clone after make setup
+       (README)
    * - R10
      - "missing bits" counts output bits that never change; a planted
        missing code, a bit stuck above mid-scale and two tied bits all read
@@ -217,6 +228,28 @@ otherwise.
        in the next step.
      - datasheet, section 4.
      - defined; missing codes wait for the model
+   * - R11
+     - The first run of the crossing points missed conv_settle at fast
+       devices with high passives (0.306 LSB at ff_cold_rc_high, 0.337 LSB
+       at ff_hot_low), because the starved stage, with MOS loads only, times
+       most of the wait and does not follow the capacitor corner.
+     - medium, passives against transistors
+     - The output devices and predrivers of bits 9 to 7 are 1.25 times the
+       width whose time constant the replica copies (design notes, 1.14).
+     - settle at the crossing points (doc/crossings.rst).
+     - met: 0.064 LSB at ff_cold_rc_high and 0.119 LSB at ff_hot_low
+   * - R12
+     - At ff_cold_slow_logic the analog blocks run at ff, 1.89 V, -40 C and
+       the controller at the Liberty of ss_n40C_1v60, so dec leads the
+       clock by 0.53 ns against a setup of 0.595 ns, and the dec bridge
+       registers it wrong (conv_error 345 LSB, conv_dec_slack -0.064 ns).
+     - low, a pairing that one die cannot have
+     - None. The clock chain and the controller's flops share one die and
+       its process. Moving the clock later to cover the pairing would
+       lengthen every decision at ss_cold, where the conversion takes
+       57.3 ns against the 60 ns of 12.5 MS/s (design notes, 1.15).
+     - conv16 at ff_cold_slow_logic (doc/crossings.rst).
+     - listed miss of the crossings, outside CI
    * - S1
      - The decaps were wired with the rail on the drain, so the chip had
        0.18 pF where 1 nF was meant, and F1's droop returned.
