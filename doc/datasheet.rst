@@ -75,12 +75,12 @@ starts at the next falling edge of SAMPLE.
 4. Characteristics
 ==================
 
-The figures below are from the CI run of commit 212cf13 (.ci/run in a clean
-clone), taken before any block was drawn. Every block in them is a SPICE
-schematic of kit devices with junction areas and estimated wire loads.
-Corners are tt
-(1.8 V, 27 C), ss_cold (1.71 V, -40 C, passives high), ss_hot (1.71 V, 85 C,
-resistors low, capacitors high) and ff_cold (1.89 V, -40 C, passives low).
+The figures below are from the CI run named in the README (.ci/run in a
+clean clone), with lt_comparator, lt_valid and lt_delay extracted from their
+layout and every other block a SPICE schematic of kit devices with junction
+areas and estimated wire loads. Corners are tt (1.8 V, 27 C), ss_cold
+(1.71 V, -40 C, passives high), ss_hot (1.71 V, 85 C, resistors low,
+capacitors high) and ff_cold (1.89 V, -40 C, passives low).
 
 .. list-table::
    :header-rows: 1
@@ -91,7 +91,7 @@ resistors low, capacitors high) and ff_cold (1.89 V, -40 C, passives low).
      - limit
    * - SNDR
      - 64 samples, 2.03 MHz, -0.5 dBFS, tt
-     - 61.6 dB
+     - 57.6 dB
      - at least 55 dB
    * - missing bits
      - same record
@@ -99,31 +99,46 @@ resistors low, capacitors high) and ff_cold (1.89 V, -40 C, passives low).
      - 0
    * - power
      - 10 MS/s, tt, VREF charge and logic included
-     - 0.425 mW
+     - 0.580 mW
      - at most 1.7 mW
    * - conversion time
      - tt / ss_cold / ss_hot / ff_cold
-     - 40.7 / 70.19 / 69.3 / 25.3 ns
+     - 36.3 / 57.3 / 53.6 / 26.0 ns
      - at most 70 ns
    * - error after best-fit offset and gain
      - 16 samples, tt / ss_cold / ss_hot / ff_cold
-     - 1.00 / 2.17 / 1.36 / 0.94 LSB
+     - 0.85 / 1.13 / 0.72 / 1.52 LSB
      - at most 2 LSB
+   * - same at 12.5 MS/s
+     - tt / ss_cold / ss_hot / ff_cold
+     - 0.75 / 1.31 / 0.86 / 1.34 LSB
+     - at most 2 LSB (stretch)
    * - comparator decision at 1 mV
      - worst corner (ss_cold)
-     - 0.84 ns
+     - 1.12 ns
      - at most 2 ns
    * - comparator noise, .noise estimate
      - worst corner (ss_hot)
-     - 0.44 mV rms
+     - 0.40 mV rms
      - at most 1 mV
+   * - comparator offset
+     - 8 seeds at each corner, worst
+     - @OFFSET@
+     - at most 30 mV
+   * - DNL estimated from the bit weights
+     - 8 seeds at each corner, worst
+     - @DNL@
+     - at most 0.5 LSB
    * - delay-cell bias start-up
      - 10 us supply ramp, worst corner (ss_cold)
-     - 604 ns
+     - 406 ns
      - at most 1000 ns
 
-Conversion time and error are missed at ss_cold (and conversion time is at
-69.3 ns at ss_hot). Both are open in signoff/pending with their causes.
+Missing bits are output bits that never change over the record. A stuck or
+tied bit shows there, but a single missing code does not, and missing codes
+are read from the code-density DNL of the behavioural model. The comparator
+offset is removed by the best-fit offset of the error rows and costs only
+input range at one end of the scale.
 
 The spectrum of the 64-sample record at tt is shown below.
 
@@ -158,9 +173,11 @@ The blocks and their first-cut sizes are summarised in the table below.
 =========
 
 lt_comparator, lt_valid and lt_delay are drawn, pass DRC and LVS, and are
-simulated extracted by every converter bench; their figures are in the
-README, and lt_delay misses its sign-off row. The behavioural model, the
-controller's self-checking bench, reset test and routed flow, the mismatch
-run and the planted faults other than the layout's are not built yet. They are listed in
-signoff/pending, and the error budget of this datasheet waits for the
-model's block parameters.
+simulated extracted by every converter bench. Every row of the converter is
+met at the four corners. At the crossing points of doc/crossings.rst every
+row is met except at ff_cold_slow_logic, which pairs the analog blocks at ff
+with the controller's dec setup at ss, a pairing that one die cannot have.
+The behavioural model, the controller's self-checking bench, reset test and
+routed flow, and the planted faults of the model and of the logic are not
+built yet. They are listed in signoff/pending, and the error budget of this
+datasheet waits for the model's block parameters.

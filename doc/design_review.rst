@@ -32,7 +32,7 @@ where a row says otherwise.
        VSS has the same package path as VDD.
      - conv16 prints vref_err_lsb at every corner, held by the project row
        conv_vref (0.25 LSB). The model's reference term comes with the model.
-     - met at all four corners (0.06 LSB worst, ff_cold)
+     - met at all four corners (0.103 LSB worst, ff_cold)
    * - F2
      - valid is one gate and dec two, so valid clocks the controller before
        dec settles and every 0 decision reads as the precharge value.
@@ -72,7 +72,7 @@ where a row says otherwise.
        plates shorted and to VCM, then the TGs close.
      - track at a near-Nyquist input prints top_min_v and top_max_v at every
        corner (project rows track_top_min, track_top_max).
-     - met, 0.085 V to 1.74 V over the four corners
+     - met, 0.161 V to 1.617 V over the four corners
    * - F6
      - An ideal code taken at the bench clock edge ignores the sampling
        delay, a phase error that an offset and gain fit cannot remove.
@@ -90,7 +90,8 @@ where a row says otherwise.
        chunks run side by side; decaps as single kit devices with m=; KLU.
      - sine64 prints cpu_per_conversion_s; the README records it and the
        CI wall time.
-     - open: above the 10 s budget (signoff/pending, cpu-per-conversion)
+     - open: 40.5 s a conversion with the extracted core, above the 10 s
+       budget (signoff/pending, cpu-per-conversion)
    * - R1
      - The d_cosim delay taken as a flop's CK-to-Q leaves out the clock
        network and port buffers, so the simulated DAC moves early and a late
@@ -124,7 +125,7 @@ where a row says otherwise.
        charge before it reaches the pins (design notes, 1.9).
      - lag prints lag_ns and lag_spread_ns at every corner (project rows
        lag_worst, 0.25 ns, and lag_spread, 0.064 ns); conv16's conv_error.
-     - fixed: conv16 1.13 LSB at ss_cold, lag LAG_WORST; at the crossing
+     - fixed: conv16 1.13 LSB at ss_cold, lag 0.218 ns at worst (ss_hot) and its spread 0.061 ns (ss_cold); at the crossing
        points lag 0.07 to 0.17 ns and conv_error 1.54 LSB at worst
        (ff_cold_rc_high)
    * - R4
@@ -202,7 +203,7 @@ where a row says otherwise.
        one decision and stops (datasheet, section 3).
      - startup at every corner: rows bias_current (6 to 60 uA) and
        bias_first_clkc (exactly one edge).
-     - met: STARTUP_STATE
+     - met at all four corners: 13.0 to 30.6 uA, one clkc edge at each
    * - R9
      - The README's main command failed on a fresh clone: make sine64 exited
        2 because model_agreement was not measured, no command installed the

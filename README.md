@@ -35,85 +35,103 @@ word.
 
 ## Results
 
-The table below gives the first cut's figures. "Transistors" means every
-analog block as a SPICE schematic of kit devices with junction areas and
-estimated wire loads, and the controller in d_cosim. The table was taken
-before any block was drawn, so every figure in it is from schematics, also
-for the rows that the specification states with the extracted core. All
-figures are from one run of
-`.ci/run` in a clean clone of commit 212cf13 (`signoff run
-signoff/lizard-tick.toml`, whose spec/table.md and bench logs they are
-copied from). The worst corner is named where a row runs at all four.
+The table below gives the converter's figures. lt_comparator, lt_valid and
+lt_delay are simulated from the netlists extracted from their layout
+("extracted core"), every other block is a SPICE schematic of kit devices
+with junction areas and estimated wire loads, and the controller runs in
+d_cosim with the delays of the corner's Liberty. All figures are from one
+run of `.ci/run` in a clean clone of commit @CI_COMMIT@ with an empty HOME
+(`signoff run signoff/lizard-tick.toml`, whose spec/table.md and bench logs
+they are copied from). The worst corner is named where a row runs at all
+four.
 
-| figure | limit | value | where | source |
+| figure | limit | value | where | netlist |
 |---|---|---|---|---|
-| SNDR, 64-sample sine at 2.03 MHz, -0.5 dBFS | at least 55 dB | 61.6 dB | tt | transistors |
-| missing bits, same record | 0 | 0 | tt | transistors |
-| power at 10 MS/s (VDD 0.176, VREF 0.050, logic 0.198 mW) | at most 1.7 mW | 0.425 mW | tt | transistors, logic from OpenSTA |
-| conversion time, worst of 16 | at most 70 ns | 40.7 ns at tt, 70.19 ns | ss_cold | transistors, missed |
-| error after best-fit offset and gain, worst of 16 | at most 2 LSB | 1.00 LSB at tt, 2.17 LSB | ss_cold | transistors, missed |
-| same at 12.5 MS/s (stretch) | at most 2 LSB | 1.16 LSB at tt, 3.74 LSB | ss_cold | transistors, missed |
-| comparator decision at 1 mV | at most 2 ns | 0.84 ns | ss_cold | transistors |
-| comparator input-referred noise, .noise estimate | at most 1 mV | 0.44 mV | ss_hot | transistors, estimate |
-| delay-cell bias start-up after a 10 us ramp | at most 1000 ns | 604 ns | ss_cold | transistors |
-| reference error at a decision | at most 0.25 LSB | 0.061 LSB | ff_cold | transistors |
-| DAC settling residue at a decision | at most 0.25 LSB | 0.18 LSB | ff_cold | transistors |
-| dec lead less the controller's dec setup | at least 0 ns | +0.06 ns at tt, -0.61 ns | ss_cold | transistors and STA, missed |
-| top plates over both SAMPLE edges near Nyquist | -0.3 V to 2.0 V | 0.085 V to 1.74 V | ss_cold, ss_hot | transistors |
-| input gate and driver conducting together | 0 ns | 0 ns | all | transistors |
-| CPU per simulated conversion (budget 10 s) | | 25.6 s | tt | sine64, eight chunk runs beside the corner runs on 8 cores |
-| CI wall time (aim 30 min) | | 884 s | | .ci/run |
+| SNDR, 64-sample sine at 2.03 MHz, -0.5 dBFS | at least 55 dB | 57.56 dB | tt | extracted core |
+| missing bits (output bits that never change), same record | 0 | 0 | tt | extracted core |
+| power at 10 MS/s (VDD 0.238, VREF 0.087, logic 0.256 mW) | at most 1.7 mW | 0.580 mW | tt | extracted core, logic from OpenSTA |
+| conversion time, worst of 16 | at most 70 ns | 36.3 ns at tt, 57.3 ns | ss_cold | extracted core |
+| error after best-fit offset and gain, worst of 16 | at most 2 LSB | 0.85 LSB at tt, 1.52 LSB | ff_cold | extracted core |
+| same at 12.5 MS/s (stretch) | at most 2 LSB | 0.75 LSB at tt, 1.34 LSB | ff_cold | extracted core |
+| comparator decision at 1 mV in the self-timed loop | at most 2 ns | 0.50 ns at tt, 1.12 ns | ss_cold | extracted core |
+| comparator input-referred noise, .noise estimate | at most 1 mV | 0.40 mV | ss_hot | extracted core |
+| delay-cell bias start-up after a 10 us ramp | at most 1000 ns | 406 ns | ss_cold | extracted core |
+| delay-cell bias current | 6 to 60 uA | 13.0 to 30.6 uA | ss_hot, ff_cold | extracted core |
+| clkc edges after power-up with the controller in reset | exactly 1 | 1 | all | extracted core |
+| reference error at a decision | at most 0.25 LSB | 0.103 LSB | ff_cold | extracted core |
+| DAC settling residue at a decision, reltol 1e-4 (settle) | at most 0.25 LSB | 0.036 LSB | ff_cold | extracted core |
+| dec lead less the controller's dec setup | at least 0 ns | 0.43 ns at tt, 0.14 ns | ss_cold | extracted core and STA |
+| tracking lag of the sampled charge | -0.25 to 0.25 ns | 0.218 ns | ss_hot | schematic |
+| spread of the tracking lag over five levels | at most 0.064 ns | 0.061 ns | ss_cold | schematic |
+| top plates over both SAMPLE edges near Nyquist | -0.3 V to 2.0 V | 0.161 V to 1.617 V | ss_cold, ff_cold | schematic |
+| input gate and driver conducting together | 0 ns | 0 ns | all | schematic |
+@MISMATCH_ROWS@
+| CPU per simulated conversion (budget 10 s) | | 40.5 s | tt | sine64, eight chunk runs beside the corner runs on 8 cores |
+| CI wall time (limit 30 min on 8 cores) | | @CI_WALL@ | | .ci/run |
+| CI CPU time (limit 150 min) | | @CI_CPU@ | | .ci/run |
 
 ![Spectrum of the 64-sample record at tt, from the same run](doc/sine64_spectrum.png)
 
 Rows that are not met, and parts of the specification that are not built
-yet, are listed in signoff/pending with their reasons and figures.
+yet, are listed in signoff/pending with their reasons and figures. The CPU
+per conversion is over its budget there. The conversion error at ff_cold is
+inside its limit but 0.02 LSB above the 1.5 LSB that the design aims at.
+
+### Crossing points
+
+`make crossings` runs every converter bench once at nine points beyond the
+locked corners: slow devices with low passives, fast devices with high
+passives at both temperatures, fast devices at the low supply and 85 C, the
+fast analog blocks against the slow controller, and sf and fs at both
+temperatures. doc/crossings.rst records every figure with the commit it ran
+on. Every row is met there except at ff_cold_slow_logic, which pairs the
+clock chain at ff with the controller's dec setup at ss; that pairing cannot
+occur on one die, and it stays listed (doc/design_review.rst, R12). The
+crossings take about 35 minutes on 8 cores and are not part of CI.
 
 ### Drawn core
 
 lt_comparator, lt_valid and lt_delay are drawn by layout/lt_core.py and
 checked in signoff/lt_core.toml: zero DRC errors in KLayout's deck and
 Magic's full rules, an LVS match, and one row on each block with its
-extracted netlist. lt_delay misses its row (signoff/pending). The converter
-benches now simulate all three cells extracted. The table below gives the
-figures of one `signoff run signoff/lt_core.toml`, of comp_delay and
-startup run at tt alone and of settle at tt and ss_hot (`signoff sim`);
-comp_noise was taken before
-lt_delay was drawn, and conv16 and sine64 have not been rerun on the
-extracted cells.
+extracted netlist. The table below gives the figures of `signoff run
+signoff/lt_core.toml` in the same CI run, which ended in SIGNOFF PASS.
 
-| figure | limit | value | where | source |
+| figure | limit | value | where | netlist |
 |---|---|---|---|---|
 | comparator decision at 1 mV into lt_valid (core_comp) | at most 2 ns | 0.287 ns at ff_cold, 1.065 ns | ss_cold | extracted |
-| dec settled after valid (core_valid) | at most 0.14 ns | 0.082 ns at ff_cold, 0.135 ns | ss_cold | extracted |
-| delay-cell wait, step to clkc (core_delay) | at most 2.5 ns | 1.82 ns at ff_cold, 2.55 ns at tt, 4.28 ns | ss_cold | extracted, missed |
-| comparator decision in the self-timed loop (comp_delay) | at most 2 ns | 0.502 ns | tt | extracted core |
-| dec lead at the controller clock (comp_delay) | | 0.619 ns | tt | extracted core |
-| bit-cycle delay, valid falling to the next clkc (comp_delay) | | 3.217 ns | tt | extracted core |
-| delay-cell first clkc after sample_d falls (startup) | | 2.94 ns | tt | extracted core |
-| DAC settling residue at a decision (settle) | at most 0.25 LSB | 0.046 LSB at tt, 0.041 LSB | ss_hot | transistors, extracted core |
-| comparator input-referred noise, .noise estimate (comp_noise) | at most 1 mV | 0.356 mV | tt | extracted, lt_delay schematic, estimate |
-| area of lt_comparator, lt_valid, lt_delay | | 152 um2, 128 um2, 3772 um2 | | layout |
+| dec and decb settled after valid (core_valid) | at most 0.25 ns | 0.081 ns at ff_cold, 0.135 ns | ss_cold | extracted |
+| delay-cell wait, step to clkc (core_wait) | at most 2.5 ns | 1.02 ns at ff_cold, 2.34 ns | ss_cold | extracted |
+| area of lt_comparator, lt_valid, lt_delay | | 152 um2, 128 um2, 3247 um2 | | layout |
 
 ![lt_comparator, lt_valid and lt_delay, left to right, from layout/lt_core_png.py](doc/lt_core_layout.png)
 
 ## Commands
 
+The set-up command installs the Python packages of requirements.txt into
+.venv, which the Makefile puts first on PATH:
+
+    make setup
+
 The main job converts the coherent 64-sample sine (13 cycles, -0.5 dBFS) at
-typical and writes its spectrum to doc/sine64_spectrum.png:
+typical in eight chunks, one ngspice run a core, prints a line as each chunk
+ends, and writes its spectrum to doc/sine64_spectrum.png. It ends with exit 0
+once the record and its spectrum are made, and prints signoff's rows as they
+stand (model_agreement stays unmeasured until the model exists). It takes
+@SINE64_TIME@:
 
     make sine64
-
-`make layout` writes the GDS of the drawn cells to build/gds (part of
-`make all`), and `make layout-png` redraws doc/lt_core_layout.png.
 
 The test command runs the measurement and controller tests, then `signoff
 run` on every configuration in signoff/:
 
     make test
 
-`.ci/run` installs what the build uses, builds everything from source and
-runs `make test`.
+`.ci/run` installs what the build uses, builds everything from source, runs
+`make setup` and `make test`, lists signoff/pending and prints its wall and
+CPU time. `make crossings` runs the crossing points into doc/crossings.rst.
+`make layout` writes the GDS of the drawn cells to build/gds (part of
+`make all`), and `make layout-png` redraws doc/lt_core_layout.png.
 
 ## Tools
 
