@@ -75,7 +75,7 @@ starts at the next falling edge of SAMPLE.
 4. Characteristics
 ==================
 
-The figures below are from the CI run named in the README (.ci/run in a
+The figures below are from the CI run of commit 3c8dbeb (.ci/run in a
 clean clone), with lt_comparator, lt_valid and lt_delay extracted from their
 layout and every other block a SPICE schematic of kit devices with junction
 areas and estimated wire loads. Corners are tt (1.8 V, 27 C), ss_cold
@@ -123,11 +123,11 @@ capacitors high) and ff_cold (1.89 V, -40 C, passives low).
      - at most 1 mV
    * - comparator offset
      - 8 seeds at each corner, worst
-     - @OFFSET@
+     - 25.6 mV (ff_cold)
      - at most 30 mV
    * - DNL estimated from the bit weights
      - 8 seeds at each corner, worst
-     - @DNL@
+     - 0.249 LSB (ff_cold)
      - at most 0.5 LSB
    * - delay-cell bias start-up
      - 10 us supply ramp, worst corner (ss_cold)

@@ -211,6 +211,18 @@ point stays in the crossings for the wait, which follows the controller's own
 step output, and its dec slack and error stay listed as misses
 (doc/design_review.rst, R12).
 
+1.16 SNDR lower after the sampler fix
+-------------------------------------
+The 64-sample record at tt read 61.6 dB in the first cut and 57.6 dB in the
+CI run of commit 3c8dbeb, with the sampler of 1.9 and the extracted core. An
+FFT of that run's codes gives the third harmonic at -60.5 dBc and the fifth at
+-67.0 dBc, with the second at -73.2 dBc, so the loss is odd-order distortion.
+The lag bench also shows the top-plate gain moving by about 1 % between its
+input levels. Its cause is suspected in the voltage-dependent junctions that
+1.9 added to the top plates (the 96 um short and the 52 um dummies), but it is
+not traced yet. The row is met with 2.6 dB to spare, and the behavioural model
+is to split the sampler's share from the others.
+
 2. Benches and measurement
 ==========================
 
@@ -229,7 +241,11 @@ with m=, buffering the DAC controls with buf_1 and using KLU in the converter
 benches brought a development run of 3.3 conversions at tt to about 15 s a
 conversion, with other simulations sharing the machine. The CI run, with the
 eight chunks of sine64 beside the corner runs on 8 cores, measured 25.6 s.
-Both miss the budget of 10 s (doc/design_review.rst, F7).
+Both miss the budget of 10 s (doc/design_review.rst, F7). With the core
+extracted, the CI run of commit 3c8dbeb measured 40.5 s a conversion, and
+make sine64 alone on 8 cores 25.5 s, so running beside the corner runs costs
+CPU time of its own. The whole of CI took 138.8 minutes of CPU in
+19.9 minutes on 8 cores.
 
 2.3 A condition that the sign-off could not see
 -----------------------------------------------

@@ -4,13 +4,13 @@ lizard-tick design review
 
 The plan was reviewed before any circuit was drawn, by reading it against the
 specification (faults F1 to F7), and a second reading added two more cases
-(R1, R2). A review of the first cut's results added R3 to R10, and the
-crossing points added R11 and R12. Bring-up of the transistor-level converter
-found three more (S1 to S3). The table below gives each finding with its
-failing case, its severity, the fix or the reason for none, the test or run
-that covers it and its state. Figures are from the runs named in the README's
-results table, or from doc/crossings.rst for the crossing points, except
-where a row says otherwise.
+(R1, R2). A review of the first cut's results added R3 to R10, the crossing
+points added R11 and R12, and the extracted-core record R13. Bring-up of the
+transistor-level converter found three more (S1 to S3). The table below
+gives each finding with its failing case, its severity, the fix or the
+reason for none, the test or run that covers it and its state. Figures are
+from the runs named in the README's results table, or from doc/crossings.rst
+for the crossing points, except where a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -251,6 +251,14 @@ where a row says otherwise.
        57.3 ns against the 60 ns of 12.5 MS/s (design notes, 1.15).
      - conv16 at ff_cold_slow_logic (doc/crossings.rst).
      - listed miss of the crossings, outside CI
+   * - R13
+     - SNDR at tt fell from 61.6 dB in the first cut to 57.6 dB after the
+       sampler fix of R3, with the third harmonic at -60.5 dBc.
+     - medium, margin on the SNDR row
+     - None yet. The cause is suspected in the top-plate junctions that the
+       fix added, and is not traced (design notes, 1.16).
+     - sine64 (sndr_tt); the model's split of the error terms comes next.
+     - open: met with 2.6 dB to spare
    * - S1
      - The decaps were wired with the rail on the drain, so the chip had
        0.18 pF where 1 nF was meant, and F1's droop returned.

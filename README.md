@@ -40,7 +40,7 @@ lt_delay are simulated from the netlists extracted from their layout
 ("extracted core"), every other block is a SPICE schematic of kit devices
 with junction areas and estimated wire loads, and the controller runs in
 d_cosim with the delays of the corner's Liberty. All figures are from one
-run of `.ci/run` in a clean clone of commit @CI_COMMIT@ with an empty HOME
+run of `.ci/run` in a clean clone of commit 3c8dbeb with an empty HOME
 (`signoff run signoff/lizard-tick.toml`, whose spec/table.md and bench logs
 they are copied from). The worst corner is named where a row runs at all
 four.
@@ -65,17 +65,20 @@ four.
 | spread of the tracking lag over five levels | at most 0.064 ns | 0.061 ns | ss_cold | schematic |
 | top plates over both SAMPLE edges near Nyquist | -0.3 V to 2.0 V | 0.161 V to 1.617 V | ss_cold, ff_cold | schematic |
 | input gate and driver conducting together | 0 ns | 0 ns | all | schematic |
-@MISMATCH_ROWS@
-| CPU per simulated conversion (budget 10 s) | | 40.5 s | tt | sine64, eight chunk runs beside the corner runs on 8 cores |
-| CI wall time (limit 30 min on 8 cores) | | @CI_WALL@ | | .ci/run |
-| CI CPU time (limit 150 min) | | @CI_CPU@ | | .ci/run |
+| comparator input-referred offset, 8 seeds at each corner | at most 30 mV | 25.6 mV (sigma 12.4 to 14.3 mV) | ff_cold | extracted core |
+| DNL estimated from the bit weights of both arrays, 8 seeds at each corner | at most 0.5 LSB | 0.249 LSB (sigma 0.045 to 0.053 LSB) | ff_cold | schematic |
+| CPU per simulated conversion (budget 10 s) | | 40.5 s | tt | sine64, eight chunk runs beside the corner runs on 8 cores; 25.5 s with make sine64 alone |
+| CI wall time (limit 30 min on 8 cores) | | 1193 s (19.9 min) | | .ci/run |
+| CI CPU time (limit 150 min) | | 8329 s (138.8 min) | | .ci/run |
 
 ![Spectrum of the 64-sample record at tt, from the same run](doc/sine64_spectrum.png)
 
 Rows that are not met, and parts of the specification that are not built
 yet, are listed in signoff/pending with their reasons and figures. The CPU
 per conversion is over its budget there. The conversion error at ff_cold is
-inside its limit but 0.02 LSB above the 1.5 LSB that the design aims at.
+inside its limit but 0.02 LSB above the 1.5 LSB that the design aims at, and
+the SNDR at tt is 2.6 dB above its limit, 4 dB below the first cut, from a
+third harmonic that is not traced yet (doc/design_review.rst, R13).
 
 ### Crossing points
 
@@ -117,8 +120,9 @@ The main job converts the coherent 64-sample sine (13 cycles, -0.5 dBFS) at
 typical in eight chunks, one ngspice run a core, prints a line as each chunk
 ends, and writes its spectrum to doc/sine64_spectrum.png. It ends with exit 0
 once the record and its spectrum are made, and prints signoff's rows as they
-stand (model_agreement stays unmeasured until the model exists). It takes
-@SINE64_TIME@:
+stand (model_agreement stays unmeasured until the model exists). After
+`make setup` in a fresh clone with an empty HOME it ended with exit 0 in
+288 s on 8 cores, set-up included:
 
     make sine64
 
