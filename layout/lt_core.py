@@ -979,7 +979,7 @@ def upper_rows():
 
 
 def main_rows():
-    """the two replica copies and, between them, stage 1"""
+    """the two replica copies and, between them, the starved stage"""
     pairs = {"gpa": "gp", "gpb": "gp", "gna": "gn", "gnb": "gn", "repa": "rep", "repb": "rep"}
     rows = Rows(pairs)
 
@@ -1002,7 +1002,7 @@ def main_rows():
     preset = placed[0]
     inner_a = max(strip.col0 + strip.span - 1 for strip in placed)
 
-    # stage 1 between its inverter and its mirror, then the inverse step
+    # starved stage between its inverter and its mirror, then the inverse step
     pair(rows, p(2, ["vdd", "fast1"], ["slow1"]), n(1, ["vss", "fast1"], ["slow1"]))
     pair(rows, p(1, ["slow1", "vdd", "slow1", "vdd"], ["go", "same", "changed"]),
          n(1, ["slow1", None, None, "tail1"], ["changed", "same", "go"]))
@@ -1036,7 +1036,7 @@ def lt_delay(layout):
     repa = round((col(outer) + array / 2) / PITCH)
     drops = [("repa", repa), ("repb", mirror - repa)]
 
-    # Upper pair over the middle, held above stage 1. Each net between the
+    # Upper pair over the middle, held above the starved stage. Each net between the
     # pairs rises where it lengthens its two tracks least, three columns from
     # any other met4; fast1 rises within reach of the clkc gate, clear of held.
     below = net_columns(main)
@@ -1069,7 +1069,7 @@ def lt_delay(layout):
     for net, k in links:
         c.box("met4", col(k) - 0.2, frame["tracks"][net], col(k) + 0.2, dy - inner["tracks"][net])
     busy = [col(k) for _, k in rising] + frame["met4"]
-    sheets = [(col(k) - array / 2 - 2, col(k) + array / 2 + 2) for net, k in drops if net.startswith("rep")]
+    sheets = [(col(k) - array / 2 - 2, col(k) + array / 2 + 2) for _, k in drops]
     spots = [x for x in (col(k) for k in range(round(x0 / PITCH) + 2, round(x1 / PITCH)))
              if all(abs(x - b) > 1.4 for b in busy) and not any(a < x < b for a, b in sheets)]
     assert spots, f"no room for the ground strap between {x0:.2f} and {x1:.2f}: {sorted(busy)} {sheets}"
@@ -1084,13 +1084,12 @@ def lt_delay(layout):
     # replica loads on a sheet each
     y_top = frame["vss"] - RAIL / 2 - 1.2
     for net, column in drops:
-        if net.startswith("rep"):
-            x0, y0, x1, _ = mim_array(c, col(column) - array / 2, y_top, REPLICA_ROWS, REPLICA_COLS,
-                                      frame["tracks"][net])
-            c.box("met3", x0 - 0.6, y0 - 0.6, x1 + 0.6, frame["vss"] + 0.2)
-            for x in spread(x0 - 0.3, x1 + 0.3, 0.4, 1.2):
-                via1(c, x, frame["vss"])
-                via2(c, x, frame["vss"])
+        x0, y0, x1, _ = mim_array(c, col(column) - array / 2, y_top, REPLICA_ROWS, REPLICA_COLS,
+                                  frame["tracks"][net])
+        c.box("met3", x0 - 0.6, y0 - 0.6, x1 + 0.6, frame["vss"] + 0.2)
+        for x in spread(x0 - 0.3, x1 + 0.3, 0.4, 1.2):
+            via1(c, x, frame["vss"])
+            via2(c, x, frame["vss"])
 
     c.pin("met1", frame["left"] + 1, frame["vss"], "vss")
     c.pin("met1", frame["left"] + 1, frame["bus"], "vdd")
