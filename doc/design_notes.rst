@@ -189,7 +189,8 @@ mid-swing, and the starved stage that times the remaining five to six time
 constants has MOS loads only, so at fast devices its share shrinks while the
 array's time constant grows with the capacitors. The output devices and
 predrivers of bits 9 to 7 are now 1.25 times wider, which the replica does not
-see, and development runs of settle gave 0.064 LSB at ff_cold_rc_high,
+see, and `signoff sim` runs of settle with that change (committed as
+8d485cf) gave 0.064 LSB at ff_cold_rc_high,
 0.119 LSB at ff_hot_low, 0.049 LSB at fs_hot, 0.036 LSB at ss_cold and
 0.031 LSB at ss_hot. A MIM unit on the starved stage would also have
 followed the corner, but the two stage units removed in 3.8 had cost 0.39 ns
@@ -305,6 +306,25 @@ sine64 and settle use it. xtrtol, which undoes the tightening that XSPICE
 devices force on the whole circuit, moved SNDR by +0.35 dB at 3 (57.71 dB)
 and, together with the 1 ns step, by -2.2 dB at 7 (59.14 against 61.35 dB, on
 the sampler before its lag fix), so it is not used. KLU was already in use.
+
+2.10 Mismatch bench behind the valid detector's ports
+-----------------------------------------------------
+lt_valid gained its decb port after the mismatch bench was written, and the
+bench still placed it with six nodes, so ngspice refused every sample. The
+rows ran at tt only, since a row with samples runs at the typical corner
+unless it names its corners, so the configuration's own comment (every
+corner) was not what ran. The crossing points ran the bench at their own
+corners and showed the refusal. The bench now wires decb with a buffer and a
+pin load like dec, and the four mismatch rows name all four corners.
+
+2.11 Figures taken in the wrong place
+-------------------------------------
+.ci/run printed 0 s of CPU in the run of 5502026, because times ran inside a
+pipeline, whose subshell has no children. It now writes times to a file from
+the script's own shell. The crossings script read the commit when its runs
+had ended, so a commit made meanwhile was named for runs that never saw it;
+it now reads the commit, with any uncommitted change marked, before the
+runs, and stores it with each run.
 
 3. Layout
 =========

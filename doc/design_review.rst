@@ -6,7 +6,7 @@ The plan was reviewed before any circuit was drawn, by reading it against the
 specification (faults F1 to F7), and a second reading added two more cases
 (R1, R2). A review of the first cut's results added R3 to R10, the crossing
 points added R11 and R12, and the extracted-core record R13. Bring-up of the
-transistor-level converter found three more (S1 to S3). The table below
+transistor-level converter found four more (S1 to S4). The table below
 gives each finding with its failing case, its severity, the fix or the
 reason for none, the test or run that covers it and its state. Figures are
 from the runs named in the README's results table, or from doc/crossings.rst
@@ -284,3 +284,12 @@ for the crossing points, except where a row says otherwise.
      - conv_dec_slack at every corner.
      - met at all four corners (see F2); the logic closure of the flow is
        still to come
+   * - S4
+     - The mismatch bench placed lt_valid without its decb port, so every
+       sample was refused, and its rows ran at tt only although the
+       specification asks for every corner.
+     - medium, the mismatch rows
+     - decb wired with a buffer and a pin load; the four rows name all four
+       corners (design notes, 2.10).
+     - mismatch in CI at all four corners with 8 seeds; the crossing points.
+     - fixed (25.6 mV and 0.249 LSB at worst, ff_cold)

@@ -39,11 +39,13 @@ The table below gives the converter's figures. lt_comparator, lt_valid and
 lt_delay are simulated from the netlists extracted from their layout
 ("extracted core"), every other block is a SPICE schematic of kit devices
 with junction areas and estimated wire loads, and the controller runs in
-d_cosim with the delays of the corner's Liberty. All figures are from one
-run of `.ci/run` in a clean clone of commit 3c8dbeb with an empty HOME
-(`signoff run signoff/lizard-tick.toml`, whose spec/table.md and bench logs
-they are copied from). The worst corner is named where a row runs at all
-four.
+d_cosim with the delays of the corner's Liberty. The figures are from the
+runs of `.ci/run` in clean clones of commits 5502026 and 3c8dbeb with an
+empty HOME (`signoff run signoff/lizard-tick.toml`, whose spec/table.md and
+bench logs they are copied from). The two commits have the same circuits and
+benches, and the SNDR, error, power and mismatch rows, CPU and CI times are
+from 3c8dbeb, where the mismatch rows first ran at every corner. The worst
+corner is named where a row runs at all four.
 
 | figure | limit | value | where | netlist |
 |---|---|---|---|---|
@@ -67,7 +69,7 @@ four.
 | input gate and driver conducting together | 0 ns | 0 ns | all | schematic |
 | comparator input-referred offset, 8 seeds at each corner | at most 30 mV | 25.6 mV (sigma 12.4 to 14.3 mV) | ff_cold | extracted core |
 | DNL estimated from the bit weights of both arrays, 8 seeds at each corner | at most 0.5 LSB | 0.249 LSB (sigma 0.045 to 0.053 LSB) | ff_cold | schematic |
-| CPU per simulated conversion (budget 10 s) | | 40.5 s | tt | sine64, eight chunk runs beside the corner runs on 8 cores; 25.5 s with make sine64 alone |
+| CPU per simulated conversion (budget 10 s) | | 40.5 s | tt | sine64, eight chunk runs beside the corner runs on 8 cores; 25.5 s with make sine64 alone in a fresh clone of 3c8dbeb |
 | CI wall time (limit 30 min on 8 cores) | | 1193 s (19.9 min) | | .ci/run |
 | CI CPU time (limit 150 min) | | 8329 s (138.8 min) | | .ci/run |
 
@@ -90,7 +92,8 @@ temperatures. doc/crossings.rst records every figure with the commit it ran
 on. Every row is met there except at ff_cold_slow_logic, which pairs the
 clock chain at ff with the controller's dec setup at ss; that pairing cannot
 occur on one die, and it stays listed (doc/design_review.rst, R12). The
-crossings take about 35 minutes on 8 cores and are not part of CI.
+run of 8d485cf took 37 minutes on 8 cores, sharing them with corner runs,
+and the crossings are not part of CI.
 
 ### Drawn core
 
@@ -98,7 +101,8 @@ lt_comparator, lt_valid and lt_delay are drawn by layout/lt_core.py and
 checked in signoff/lt_core.toml: zero DRC errors in KLayout's deck and
 Magic's full rules, an LVS match, and one row on each block with its
 extracted netlist. The table below gives the figures of `signoff run
-signoff/lt_core.toml` in the same CI run, which ended in SIGNOFF PASS.
+signoff/lt_core.toml` in the same CI runs, both ended in SIGNOFF PASS (row
+figures from 5502026, areas from 3c8dbeb).
 
 | figure | limit | value | where | netlist |
 |---|---|---|---|---|
