@@ -6,16 +6,41 @@ lizard-tick: 10-bit 10 MS/s asynchronous SAR ADC, SKY130
 ==============
 
 lizard-tick converts a fully differential input to a 10-bit straight-binary
-word at 10 MS/s. The input is sampled on the bottom plates of two
-binary-weighted arrays of 512 MIM units through CMOS transmission gates.
-Inverter drivers switch each bottom plate between VREF and ground, a
-StrongARM comparator decides, and its own valid signal clocks the SAR
-controller. Each decision toggles a replica of a driver slice with its
-capacitor units, and a delay cell releases the next decision once that
-replica has switched and one current-starved stage, biased through a copy of
-the DAC's switch device, has timed the rest of the settling. The wait
-therefore follows the drivers and the controller at the corner itself, and
-no internal clock is needed.
+word at 10 MS/s on SKY130 (sky130A, 1.8 V devices). It runs from 1.71 to
+1.89 V over -40 to 85 C with a 1.6 V board reference, which gives a 3.2 Vpp
+differential full scale and an LSB of 3.125 mV.
+
+The input is sampled on the bottom plates of two binary-weighted arrays of
+512 MIM units through CMOS transmission gates. Inverter drivers switch each
+bottom plate between VREF and ground, a StrongARM comparator decides, and its
+own valid signal clocks the SAR controller. The host supplies only the sample
+clock. Each decision toggles a replica of a driver slice with its capacitor
+units, and a delay cell releases the next decision once that replica has
+switched and one current-starved stage, biased through a copy of the DAC's
+switch device, has timed the rest of the settling. The wait follows the
+drivers and the controller at the corner itself, and no internal clock is
+needed.
+
+The block diagram is shown below.
+
+::
+
+              +------------+ botp[9:0] +-----------+ topp  +---------------+ outp  +----------+
+   VINP -50R->| lt_sampler |<=========>| lt_cdac p |------>|               |------>|          |-> dec
+   VINN -50R->| input TGs  | botn[9:0] | lt_cdac n |------>| lt_comparator | outn  | lt_valid |-> valid
+   SAMPLE --->| top-plate  |<=========>+-----------+ topn  |  (StrongARM)  |------>|  (NAND)  |
+              | switches,  |             ^^ bottom plates  +-------^-------+       +----+-----+
+              | VCM, phases|             ||                        | clkc             |
+              +--+------+--+     +-------++------+         +-------+--------+         |
+                 |      |sample_d| lt_driver x2  | VREF    | lt_delay       |<-valid--+
+                 |      +------->| NAND/NOR and  | (1 nF,  | driver replica |
+                 |               | split-gate inv|  damped)| starved stage  |<-done---+
+                 |               +-------^-------+         +----------------+<-step---+
+                 |                       | dac_p, dac_n                               |
+                 |               +-------+--------------------------------------------+--+
+                 +-------------->| lt_sar (SystemVerilog), clocked by delayed valid,      |
+                                 | cleared while SAMPLE is high: DOUT[9:0], DONE, LATE    |
+                                 +--------------------------------------------------------+
 
 2. Pins
 =======
@@ -24,133 +49,438 @@ The pins of the top level (lt_adc) are listed in the table below.
 
 .. list-table::
    :header-rows: 1
+   :widths: 18 14 68
 
    * - pin
      - direction
      - function
    * - VDD, VSS
      - supply
-     - 1.71 to 1.89 V core supply and ground
+     - core supply, 1.71 to 1.89 V, and ground
    * - VREF
      - supply
-     - 1.6 V reference from the board; 1 nF of damped decap is on chip
+     - 1.6 V reference from the board, with 1 nF of damped decap on chip
    * - VINP, VINN
      - analog in
-     - differential input, common mode 0.8 V, 3.2 Vpp differential full scale
+     - differential input at a common mode of 0.8 V, 3.2 Vpp differential full scale
    * - SAMPLE
      - in
-     - sample clock; high for tracking (25 % of the period), the falling edge samples
+     - sample clock, high while the input is tracked, the falling edge samples
    * - RST_N
      - in
-     - power-on reset, active low
+     - reset, active low
    * - DOUT[9:0]
      - out
-     - conversion result, straight binary, valid from DONE rising to the next one
+     - conversion result, straight binary
    * - DONE
      - out
-     - high after the tenth decision until SAMPLE rises
+     - high from the tenth decision until SAMPLE rises
    * - LATE
      - out
-     - set for a word whose conversion SAMPLE cut short
+     - high for a word whose conversion SAMPLE cut short
+
+The benches drive VINP and VINN through 50 ohm with 1 pF at each pin, drive
+SAMPLE and RST_N with 200 ps edges through 50 ohm into a kit buffer, and load
+each output with 2 fF. VDD, VSS and VREF reach the pins through 10 ohm, a
+100 nF board capacitor, 0.5 ohm and 1 nH.
 
 3. Operation
 ============
 
-SAMPLE falling opens the top-plate switches, which is the sampling instant,
-then the input gates, then enables the drivers with C9 at VREF on both sides,
-and finally releases the loop. Each decision moves the array by the
-switching table of the controller. Code c covers
-(c - 512) LSB <= VINP - VINN < (c - 511) LSB with an LSB of 3.125 mV, and
-inputs beyond full scale give 0 or 1023. SAMPLE rising stops the loop, turns
-the drivers off, shorts the top plates to each other and to VDD/2, and only
-then closes the input gates. A conversion that is still running when SAMPLE
-rises loads its decided bits, the undecided ones at their trial value, and
-sets LATE.
+3.1 Conversion
+--------------
 
-While RST_N is low the controller is cleared and holds its step output, so
-the delay cell releases one decision after SAMPLE falls and then stops. The
-loop does not free-run in reset, and the first conversion after RST_N rises
-starts at the next falling edge of SAMPLE.
+While SAMPLE is high the input gates are closed, the top plates are held at
+VDD/2 and the controller is held in its start state. SAMPLE falling opens the
+top-plate switches, which is the sampling instant, then opens the input
+gates, then enables the drivers with C9 at VREF on both sides, and finally
+releases the loop. The comparator decides ten times. After each decision the
+controller moves the array by one step of the switching table, and the delay
+cell fires the next decision once the DAC has settled. After the tenth
+decision DONE rises and DOUT holds the new word.
 
-4. Characteristics
-==================
+SAMPLE rising stops the loop, turns the drivers off, shorts the top plates to
+each other and to VDD/2, and only then closes the input gates. DONE falls
+with SAMPLE rising. DOUT and LATE hold until the next word is loaded, so the
+host can read them at any time in that interval.
 
-The figures below are from the CI run of commit 3c8dbeb (.ci/run in a
-clean clone), with lt_comparator, lt_valid and lt_delay extracted from their
-layout and every other block a SPICE schematic of kit devices with junction
-areas and estimated wire loads. Corners are tt (1.8 V, 27 C), ss_cold
-(1.71 V, -40 C, passives high), ss_hot (1.71 V, 85 C, resistors low,
-capacitors high) and ff_cold (1.89 V, -40 C, passives low).
+3.2 Transfer function
+---------------------
+
+Code c covers
+
+    (c - 512) LSB <= VINP - VINN < (c - 511) LSB
+
+with an LSB of VREF / 512 (3.125 mV). Every code from 0 to 1023 occurs once,
+and the thresholds lie at whole LSB from -511 to +511 LSB. An input below
+-511 LSB gives code 0 and an input at or above +511 LSB gives code 1023, so
+the output saturates beyond full scale and never wraps. The comparator
+offset is not trimmed. It shifts every threshold by the same amount and
+costs input range at one end of the scale.
+
+3.3 Late conversions
+--------------------
+
+A conversion that has not finished when SAMPLE rises is cut short, and the
+loop never hangs. On that SAMPLE edge DOUT loads the SAR register as it
+stands: the decided bits, the bit under trial at 1 and the bits below it
+at 0. LATE is set with that word and stays high until the next conversion
+finishes, when DOUT takes the new word and LATE falls. DONE does not rise for
+a cut conversion. A late word can differ from the full code by up to the
+weight of the bit under trial.
+
+3.4 Reset and power-up
+----------------------
+
+While RST_N is low the controller is cleared, DOUT is 0, DONE and LATE are
+low, and the step output is held. The delay cell then releases one decision
+after SAMPLE falls and stops, so the loop does not free-run in reset. The
+first conversion after RST_N rises starts at the next falling edge of SAMPLE.
+The delay-cell bias has its own start-up circuit and settles within the
+time given in section 5.2.
+
+4. Timing
+=========
+
+The waveforms below are the pins of two runs of conv16 at tt on commit
+cf6462c (``signoff sim signoff/lizard-tick.toml conv16 --corner tt``, and the
+same with ``--at fs_mhz=25``), drawn by doc/timing_diagram.py. clkc is the
+comparator clock inside lt_adc. At 10 MS/s every conversion finishes. At
+25 MS/s SAMPLE rises 30 ns after it falls, eight decisions are made, and
+every word is loaded late.
+
+.. image:: timing_diagram.png
+
+The timing figures are given in the table below. The conversion time is the
+worst of 16 conversions, from the falling edge at the SAMPLE source to DONE
+rising, with the extracted core, in the CI runs of section 5. The other
+figures are from the two tt runs above.
 
 .. list-table::
    :header-rows: 1
+   :widths: 46 30 24
 
    * - parameter
-     - condition
      - value
      - limit
-   * - SNDR
-     - 64 samples, 2.03 MHz, -0.5 dBFS, tt
-     - 57.6 dB
-     - at least 55 dB
-   * - missing bits
-     - same record
-     - 0
-     - 0
-   * - power
-     - 10 MS/s, tt, VREF charge and logic included
-     - 0.580 mW
-     - at most 1.7 mW
-   * - conversion time
-     - tt / ss_cold / ss_hot / ff_cold
+   * - conversion time, tt / ss_cold / ss_hot / ff_cold
      - 36.3 / 57.3 / 53.6 / 26.0 ns
      - at most 70 ns
-   * - error after best-fit offset and gain
-     - 16 samples, tt / ss_cold / ss_hot / ff_cold
+   * - SAMPLE high time in the converter benches
+     - 25 ns at 10 MS/s, 20 ns at 12.5 MS/s
+     -
+   * - SAMPLE rising to DONE falling, tt
+     - 0.92 ns
+     -
+   * - DOUT settled ahead of DONE rising at the pins, tt
+     - 0.11 ns
+     -
+   * - SAMPLE rising to LATE rising on a cut conversion, tt
+     - 0.77 ns
+     -
+
+DOUT and DONE leave the controller on the same edge. The margin of DOUT over
+DONE is measured at tt only, so the host should read DOUT after DONE has
+risen rather than on the rising edge itself.
+
+The worst conversion time at each corner and at each crossing point of
+section 5.5 is plotted below (doc/conversion_time.py, with the figures typed
+in from the runs named there). Every conversion ends inside the 60 ns that
+the 12.5 MS/s stretch leaves after a 20 ns SAMPLE high time.
+
+.. image:: conversion_time.png
+
+5. Characteristics
+==================
+
+Corners are tt (1.80 V, 27 C, typical passives), ss_cold (1.71 V, -40 C,
+resistors and capacitors high), ss_hot (1.71 V, 85 C, resistors low,
+capacitors high) and ff_cold (1.89 V, -40 C, resistors and capacitors low).
+VREF is 1.6 V at every corner. Unless a table names another run, the
+figures are from the CI runs (.ci/run in a clean clone) of commits 5502026
+and 3c8dbeb, which have the same circuits and benches. The SNDR, error,
+power and mismatch figures are from 3c8dbeb. "Extracted core" means that lt_comparator,
+lt_valid and lt_delay are simulated from the netlists extracted from their
+layout, with capacitance only, while every other block is a SPICE schematic
+of kit devices with junction areas and estimated wire loads. The controller
+runs in d_cosim with the delays of the corner's Liberty.
+
+5.1 Converter
+-------------
+
+The converter's figures are given in the table below. The settling residue
+at each corner is from ``signoff sim`` runs of settle on commit 8d485cf, whose
+circuits and settle bench are those of 3c8dbeb. A single value is the worst
+over the four corners, with its corner named. Every row is from the
+extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 38 28
+
+   * - parameter
+     - value
+     - limit
+   * - SNDR, 64 samples, 2.03 MHz, -0.5 dBFS, tt
+     - 57.6 dB
+     - at least 55 dB
+   * - missing bits, same record
+     - 0
+     - 0
+   * - error after best-fit offset and gain, 16 samples, tt / ss_cold / ss_hot / ff_cold
      - 0.85 / 1.13 / 0.72 / 1.52 LSB
      - at most 2 LSB
-   * - same at 12.5 MS/s
-     - tt / ss_cold / ss_hot / ff_cold
+   * - same at 12.5 MS/s (stretch)
      - 0.75 / 1.31 / 0.86 / 1.34 LSB
-     - at most 2 LSB (stretch)
-   * - comparator decision at 1 mV
-     - worst corner (ss_cold)
-     - 1.12 ns
-     - at most 2 ns
-   * - comparator noise, .noise estimate
-     - worst corner (ss_hot)
-     - 0.40 mV rms
-     - at most 1 mV
-   * - comparator offset
-     - 8 seeds at each corner, worst
-     - 25.6 mV (ff_cold)
-     - at most 30 mV
-   * - DNL estimated from the bit weights
-     - 8 seeds at each corner, worst
-     - 0.249 LSB (ff_cold)
-     - at most 0.5 LSB
-   * - delay-cell bias start-up
-     - 10 us supply ramp, worst corner (ss_cold)
-     - 406 ns
-     - at most 1000 ns
+     - at most 2 LSB
+   * - reference error at a decision, scaled by abs(Dp - Dn) / 512
+     - 0.103 LSB (ff_cold)
+     - at most 0.25 LSB
+   * - DAC settling residue at a decision, reltol 1e-4, tt / ss_cold / ss_hot / ff_cold
+     - 0.034 / 0.036 / 0.031 / 0.036 LSB
+     - at most 0.25 LSB
+   * - lead of dec over the controller clock less the controller's dec setup
+     - 0.43 ns at tt, 0.14 ns (ss_cold)
+     - at least 0 ns
 
 Missing bits are output bits that never change over the record. A stuck or
-tied bit shows there, but a single missing code does not, and missing codes
-are read from the code-density DNL of the behavioural model. The comparator
-offset is removed by the best-fit offset of the error rows and costs only
-input range at one end of the scale.
+tied bit shows there, but a single missing code does not, so missing codes
+are read from the code-density DNL of the behavioural model. ngspice devices
+make no noise in a transient, so the transistor SNDR holds quantisation,
+distortion, settling and reference errors but no thermal noise.
 
-The spectrum of the 64-sample record at tt is shown below.
+The spectrum of the 64-sample record at tt, from the same run, is shown
+below.
 
 .. image:: sine64_spectrum.png
 
-5. Blocks
-=========
+5.2 Comparator and delay cell
+-----------------------------
 
-The blocks and their first-cut sizes are summarised in the table below.
+The figures of the comparator and the delay cell inside the converter are
+given in the table below, with the extracted core.
 
 .. list-table::
    :header-rows: 1
+   :widths: 46 30 24
+
+   * - parameter
+     - value
+     - limit
+   * - comparator decision at 1 mV in the self-timed loop
+     - 0.50 ns at tt, 1.12 ns (ss_cold)
+     - at most 2 ns
+   * - comparator input-referred noise, .noise estimate
+     - 0.40 mV rms (ss_hot)
+     - at most 1 mV
+   * - delay-cell bias start-up after a 10 us supply ramp
+     - 406 ns (ss_cold)
+     - at most 1000 ns
+   * - delay-cell bias current
+     - 13.0 uA (ss_hot) to 30.6 uA (ff_cold)
+     - 6 to 60 uA
+   * - clkc edges after power-up with the controller in reset
+     - 1 at every corner
+     - exactly 1
+
+The noise figure is an estimate from a .noise run at the integration-phase
+operating point, integrated over 1/(2 t_int), because ngspice has no
+periodic noise analysis.
+
+The drawn cells are also checked alone in signoff/lt_core.toml, which passed
+DRC and LVS in the same CI runs. Its figures, from the run of 5502026, are
+given in the table below, each from the extracted cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 30 24
+
+   * - parameter
+     - value
+     - limit
+   * - comparator decision at 1 mV into lt_valid (core_comp)
+     - 0.287 ns at ff_cold, 1.065 ns (ss_cold)
+     - at most 2 ns
+   * - dec and decb settled after valid (core_valid)
+     - 0.081 ns at ff_cold, 0.135 ns (ss_cold)
+     - at most 0.25 ns
+   * - delay-cell wait from step to clkc (core_wait)
+     - 1.02 ns at ff_cold, 2.34 ns (ss_cold)
+     - at most 2.5 ns
+
+5.3 Sampler
+-----------
+
+The sampler's figures are given in the table below. The sampler, drivers
+and array are schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 30 24
+
+   * - parameter
+     - value
+     - limit
+   * - lag of the sampled charge behind the top-switch gate, worst of five levels
+     - 0.218 ns (ss_hot)
+     - -0.25 to 0.25 ns
+   * - spread of that lag over the levels
+     - 0.061 ns (ss_cold)
+     - at most 0.064 ns
+   * - top plates over both SAMPLE edges near Nyquist
+     - 0.161 V (ss_cold) to 1.617 V (ff_cold)
+     - -0.3 to 2.0 V
+   * - time with an input gate and a driver conducting together
+     - 0 ns at every corner
+     - 0 ns
+
+5.4 Mismatch
+------------
+
+The mismatch rows run eight fixed seeds at each corner, with every MIM unit
+of both arrays drawn on its own. Their figures are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 24 18 24
+
+   * - parameter
+     - worst of 32 runs
+     - sigma at a corner
+     - limit
+   * - comparator input-referred offset (extracted core)
+     - 25.6 mV (ff_cold)
+     - 12.4 to 14.3 mV
+     - at most 30 mV
+   * - DNL estimated from the bit weights of both arrays (schematic)
+     - 0.249 LSB (ff_cold)
+     - 0.045 to 0.053 LSB
+     - at most 0.5 LSB
+
+5.5 Crossing points
+-------------------
+
+``make crossings`` runs every converter bench once, outside CI, at nine points
+beyond the locked corners: slow devices with low passives at both
+temperatures, fast devices with high passives cold and at the low supply
+hot, the fast analog blocks against the slow controller, and sf and fs at
+both temperatures. doc/crossings.rst records every figure with the commit it
+ran on. Every row is met there except at ff_cold_slow_logic, which pairs the
+clock chain at ff with the controller's dec setup at ss_n40C_1v60 (conversion
+error 345 LSB, dec slack -0.064 ns). One die cannot have that pairing, and it
+stays a listed miss (doc/design_review.rst, R12).
+
+6. Error budget
+==================
+
+The error budget near Nyquist at the worst corner with mismatch, referred to
+the input, is given in the table below. Each term comes from the behavioural
+model, whose parameters are taken from block simulations at the same corner
+and seed, and the table names the simulation that sets each one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 64
+
+   * - term
+     - set by
+   * - quantisation
+     - LSB / sqrt(12)
+   * - comparator noise
+     - .noise estimate of lt_comparator, divided by the top-plate gain
+   * - kT/C of both arrays
+     - array capacitance at the corner's temperature
+   * - sampler distortion
+     - the sampler's measured transfer at a near-Nyquist input
+   * - capacitor mismatch
+     - bit weights of both arrays at the seed
+   * - reference and settling residue
+     - VREF error and settling residue at each decision
+   * - late conversions
+     - the per-bit timing of the comparator and delay cell against the
+       conversion window
+
+7. Power
+========
+
+The power at 10 MS/s and tt, from the 64-sample record of the CI run of
+3c8dbeb, is given by supply in the table below. Each supply's power is its
+current through the package into the pin times the pin voltage to the chip's
+VSS, averaged over whole sampling periods. The logic's share comes from
+OpenSTA on the synthesised controller at the activity of the same record.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 60 24
+
+   * - supply
+     - blocks
+     - power
+   * - VDD
+     - sampler and VCM, comparator, valid detector, delay cell, driver
+       predrivers, kit buffers around the controller
+     - 0.238 mW
+   * - VREF
+     - array charge through the driver output devices
+     - 0.087 mW
+   * - logic
+     - lt_sar
+     - 0.256 mW
+   * - total
+     - limit 1.7 mW
+     - 0.580 mW
+
+The VDD share is not split further between the blocks, because they share
+one supply net in the converter runs.
+
+8. Area
+=======
+
+Area is reported only. The drawn cells are measured as bounding boxes of
+their layout (layout/lt_core.py on commit cf6462c, the same areas as the CI
+run of 3c8dbeb). The blocks that are not drawn are estimated from their unit
+counts and device sizes, as the table below gives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 46 24
+
+   * - part
+     - basis
+     - area
+   * - lt_comparator
+     - layout, 8.46 um x 17.97 um
+     - 152 um2
+   * - lt_valid
+     - layout, 8.95 um x 14.27 um
+     - 128 um2
+   * - lt_delay
+     - layout, 70.90 um x 45.79 um, its 64 MIM units included
+     - 3247 um2
+   * - lt_cdac, both arrays
+     - 1024 units of 1 um x 1 um at the 1.84 um pitch of the drawn delay cell,
+       before the routing of the bottom-plate nets
+     - 3470 um2
+   * - VREF and VDD decap of both drivers
+     - per side 50000 um2 of MOS under five 100 um MIM plates, two more
+       100 um MIM plates and 20000 um2 of MOS
+     - 0.18 mm2
+   * - VCM decap in lt_sampler
+     - five 30 um MIM plates
+     - 4500 um2
+
+The sampler's switches, the drivers and the kit buffers are not estimated,
+and the controller's area comes from its place-and-route run. The decap sets
+the size of the whole, at about 0.19 mm2 without those parts.
+
+9. Blocks
+=========
+
+The blocks and their sizes are summarised in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 84
 
    * - cell
      - content
@@ -159,25 +489,51 @@ The blocks and their first-cut sizes are summarised in the table below.
    * - lt_cdac
      - 512 cap_mim_m3_1 units of 1 um x 1 um a side (C9 to C1 of 256 to 1, C0 of 1), typed out by lt_cdac_gen.py
    * - lt_driver
-     - NAND2/NOR2 predrivers and split-gate inverters sized for a 150 ps time constant at tt (bits 7 and 6 share one size, because the narrower bit-6 NMOS settled slowest at 85 C), 0.5 nF of damped VREF decap and 160 pF of VDD decap a side
+     - NAND2/NOR2 predrivers and split-gate inverters sized for a 150 ps time constant at tt, bits 9 to 7 at 1.25 times that width, bit 6 with bit 7's devices, 0.5 nF of damped VREF decap and 160 pF of VDD decap a side
    * - lt_comparator
-     - StrongARM latch with a four-finger LVT input pair a side, inner nodes and outputs precharged
+     - StrongARM latch with a four-finger LVT input pair a side, drawn common-centroid, inner nodes and outputs precharged
    * - lt_valid
-     - valid = NAND(outp, outn) with a dummy for balance, dec from a NAND SR latch behind output inverters
+     - valid = NAND(outp, outn) with a dummy for balance, dec and decb from a NAND SR latch behind output inverters
    * - lt_delay
      - two copies of the bit-6 driver slice at half its output width with 32 MIM units each, switched by the controller's step output, one starved stage started once valid has fallen and both copies have switched, beta-multiplier bias degenerated by the DAC switch device, start-up circuit
    * - lt_sar
      - SystemVerilog controller with a one-hot position register and a step output, in ngspice through d_cosim with the clock-to-DAC delay and the dec setup of the corner's Liberty
 
-6. Status
-=========
+10. Verification status
+=======================
 
-lt_comparator, lt_valid and lt_delay are drawn, pass DRC and LVS, and are
-simulated extracted by every converter bench. Every row of the converter is
-met at the four corners. At the crossing points of doc/crossings.rst every
-row is met except at ff_cold_slow_logic, which pairs the analog blocks at ff
-with the controller's dec setup at ss, a pairing that one die cannot have.
-The behavioural model, the controller's self-checking bench, reset test and
-routed flow, and the planted faults of the model and of the logic are not
-built yet. They are listed in signoff/pending, and the error budget of this
-datasheet waits for the model's block parameters.
+Every locked row of the converter that has its parts built is met at the
+four corners. lt_comparator, lt_valid and lt_delay are drawn, pass DRC and
+LVS, and are simulated extracted by every converter bench. The controller
+meets the switching table, over-range inputs and every cut point in an
+Icarus testbench with an ideal comparator, on the RTL and on the synthesised
+netlist (tests/test_sar_rtl.py).
+
+The following is not verified.
+
+* The behavioural model is not built, so the SNDR near Nyquist and the DNL
+  at the worst corner with mismatch, the model's agreement with the
+  transistors, missing codes and the values of the error budget are not
+  measured.
+* The controller's self-checking bench around the model, its Icarus reset
+  test and the OpenROAD flow are not built. Its setup and hold slack, its
+  routing and its area are therefore open, and the d_cosim delay comes from
+  the synthesised netlist rather than the routed one.
+* The planted faults of the model and of the logic come with those parts.
+* A simulated conversion costs 40.5 s of CPU against a budget of 10 s.
+* The crossing point ff_cold_slow_logic gives wrong codes (section 5.5).
+* The third harmonic that holds the SNDR at tt 2.6 dB above its limit, and
+  the transfer error near codes 652 and 370 that sets the worst error at
+  ff_cold, are not traced (doc/design_notes.rst, 1.16 and 3.8).
+* The sampler, drivers and arrays are not drawn, so their parasitics are
+  estimated wire loads. The drawn cells are extracted with capacitance only,
+  and the DRC of lt_core runs neither antenna nor density rules.
+* Noise in the converter runs comes only from the .noise estimate of the
+  comparator, since devices are silent in a transient.
+* The converter benches use an input common mode of 0.8 V, 50 ohm sources
+  and SAMPLE high for 25 ns or 20 ns. The run of the timing diagram at
+  25 MS/s (10 ns high) shows the late words only, and its codes are not
+  judged.
+
+These items are listed in signoff/pending, and doc/design_review.rst keeps
+each finding with its state.

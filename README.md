@@ -33,7 +33,10 @@ word.
                                +---------------------------------------------------------+
 ```
 
-## Results
+The datasheet is doc/datasheet.rst. It gives the pins, the operation with
+its timing diagram, the characteristics at every corner, power and area.
+
+## 1 Results
 
 The table below gives the converter's figures. lt_comparator, lt_valid and
 lt_delay are simulated from the netlists extracted from their layout
@@ -69,7 +72,7 @@ corner is named where a row runs at all four.
 | input gate and driver conducting together | 0 ns | 0 ns | all | schematic |
 | comparator input-referred offset, 8 seeds at each corner | at most 30 mV | 25.6 mV (sigma 12.4 to 14.3 mV) | ff_cold | extracted core |
 | DNL estimated from the bit weights of both arrays, 8 seeds at each corner | at most 0.5 LSB | 0.249 LSB (sigma 0.045 to 0.053 LSB) | ff_cold | schematic |
-| CPU per simulated conversion (budget 10 s) | | 40.5 s | tt | sine64, eight chunk runs beside the corner runs on 8 cores; 25.5 s with make sine64 alone in a fresh clone of 3c8dbeb |
+| CPU per simulated conversion (budget 10 s) | | 40.5 s | tt | sine64, eight chunk runs beside the corner runs on 8 cores (25.5 s with make sine64 alone in a fresh clone of 3c8dbeb) |
 | CI wall time (limit 30 min on 8 cores) | | 1193 s (19.9 min) | | .ci/run |
 | CI CPU time (limit 150 min) | | 8329 s (138.8 min) | | .ci/run |
 
@@ -82,7 +85,7 @@ inside its limit but 0.02 LSB above the 1.5 LSB that the design aims at, and
 the SNDR at tt is 2.6 dB above its limit, 4 dB below the first cut, from a
 third harmonic that is not traced yet (doc/design_review.rst, R13).
 
-### Crossing points
+### 1.1 Crossing points
 
 `make crossings` runs every converter bench once at nine points beyond the
 locked corners: slow devices with low passives, fast devices with high
@@ -90,12 +93,13 @@ passives at both temperatures, fast devices at the low supply and 85 C, the
 fast analog blocks against the slow controller, and sf and fs at both
 temperatures. doc/crossings.rst records every figure with the commit it ran
 on. Every row is met there except at ff_cold_slow_logic, which pairs the
-clock chain at ff with the controller's dec setup at ss; that pairing cannot
+clock chain at ff with the controller's dec setup at ss. That pairing cannot
 occur on one die, and it stays listed (doc/design_review.rst, R12). The
 run of 8d485cf took 37 minutes on 8 cores, sharing them with corner runs,
-and the crossings are not part of CI.
+and the crossings are not part of CI. The worst conversion time at each
+corner and crossing point is plotted in doc/conversion_time.png.
 
-### Drawn core
+### 1.2 Drawn core
 
 lt_comparator, lt_valid and lt_delay are drawn by layout/lt_core.py and
 checked in signoff/lt_core.toml: zero DRC errors in KLayout's deck and
@@ -113,25 +117,24 @@ figures from 5502026, areas from 3c8dbeb).
 
 ![lt_comparator, lt_valid and lt_delay, left to right, from layout/lt_core_png.py](doc/lt_core_layout.png)
 
-## Commands
+## 2 Commands
 
 The set-up command installs the Python packages of requirements.txt into
-.venv, which the Makefile puts first on PATH:
+.venv, which the Makefile puts first on PATH. The main job then converts the
+coherent 64-sample sine (13 cycles, -0.5 dBFS) at typical in eight chunks,
+one ngspice run a core, prints a line as each chunk ends, and writes its
+spectrum to doc/sine64_spectrum.png:
 
-    make setup
+    make setup && make sine64
 
-The main job converts the coherent 64-sample sine (13 cycles, -0.5 dBFS) at
-typical in eight chunks, one ngspice run a core, prints a line as each chunk
-ends, and writes its spectrum to doc/sine64_spectrum.png. It ends with exit 0
-once the record and its spectrum are made, and prints signoff's rows as they
-stand (model_agreement stays unmeasured until the model exists). After
-`make setup` in a fresh clone with an empty HOME it ended with exit 0 in
-288 s on 8 cores, set-up included:
-
-    make sine64
+It ends with exit 0 once the record and its spectrum are made, and prints
+signoff's rows as they stand (model_agreement stays unmeasured until the
+model exists). In a fresh clone with an empty HOME it ended with exit 0 in
+288 s on 8 cores, set-up included.
 
 The test command runs the measurement and controller tests, then `signoff
-run` on every configuration in signoff/:
+run` on every configuration in signoff/, and fails if any configuration
+fails:
 
     make test
 
@@ -139,30 +142,34 @@ run` on every configuration in signoff/:
 `make setup` and `make test`, lists signoff/pending and prints its wall and
 CPU time. `make crossings` runs the crossing points into doc/crossings.rst.
 `make layout` writes the GDS of the drawn cells to build/gds (part of
-`make all`), and `make layout-png` redraws doc/lt_core_layout.png.
+`make all`), and `make layout-png` redraws doc/lt_core_layout.png. The
+datasheet's other plots are drawn by the scripts beside them in doc/.
 
-## Tools
+## 3 Tools
 
 The project needs these tools on PATH: ngspice 45 with d_cosim, Verilator,
 Icarus Verilog, Yosys with read_slang, OpenSTA (`sta`), Python 3 with the
-packages of requirements.txt (KLayout's Python module among them; the
-layout script runs under `$PYTHON_EXE` where that is set), and the SKY130
-kit under `$PDK_ROOT`
-(sky130A with sky130_fd_pr and sky130_fd_sc_hd). The sign-off is the
-`signoff` command of the machine (`signoff help`); the project writes no check
-of its own for what it judges. Its last line is the verdict, and only
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the
-pending list.
+packages of requirements.txt, and the SKY130 kit under `$PDK_ROOT` (sky130A
+with sky130_fd_pr and sky130_fd_sc_hd). KLayout's Python module is among
+those packages, and the layout scripts run under `$PYTHON_EXE` where that is
+set.
 
-## Layout of the sources
+The sign-off is the `signoff` command of the machine (`signoff help`), and
+the project writes no check of its own for what it judges. The last line of
+`signoff run` is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that everything that failed is listed in signoff/pending, which gives
+each open item with its reason, and SIGNOFF FAIL means that something failed
+that is not listed.
+
+## 4 Layout of the sources
 
 | folder | contents |
 |---|---|
-| spice/ | one block a file; lt_cdac.sp is typed out by lt_cdac_gen.py, the rest is hand-written; lt_adc.sp is the top level |
+| spice/ | one block a file, lt_adc.sp the top level, all hand-written except lt_cdac.sp, which lt_cdac_gen.py types out |
 | layout/ | the klayout.db script that draws the core cells, and the script of their plot |
 | rtl/ | the SAR controller, its d_cosim wrapper, synthesis and timing scripts, logic power |
 | benches/ | ngspice testbenches, the shared pin model and the post scripts |
 | lizard_tick/ | measurement: SNDR, missing bits, transfer error, conversion time, power, DAC residues |
-| tests/ | pytest cases; tests/cases holds the inputs that the project wrote |
+| tests/ | pytest cases, with the inputs that the project wrote in tests/cases and the planted faults in tests/faults |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | datasheet, design notes, review table, plots |
+| doc/ | datasheet, design notes, review table, crossing points, plots and the scripts that draw them |
