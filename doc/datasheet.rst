@@ -25,22 +25,22 @@ The block diagram is shown below.
 
 ::
 
-              +------------+ botp[9:0] +-----------+ topp  +---------------+ outp  +----------+
-   VINP -50R->| lt_sampler |<=========>| lt_cdac p |------>|               |------>|          |-> dec
-   VINN -50R->| input TGs  | botn[9:0] | lt_cdac n |------>| lt_comparator | outn  | lt_valid |-> valid
-   SAMPLE --->| top-plate  |<=========>+-----------+ topn  |  (StrongARM)  |------>|  (NAND)  |
-              | switches,  |             ^^ bottom plates  +-------^-------+       +----+-----+
-              | VCM, phases|             ||                        | clkc             |
-              +--+------+--+     +-------++------+         +-------+--------+         |
-                 |      |sample_d| lt_driver x2  | VREF    | lt_delay       |<-valid--+
-                 |      +------->| NAND/NOR and  | (1 nF,  | driver replica |
-                 |               | split-gate inv|  damped)| starved stage  |<-done---+
-                 |               +-------^-------+         +----------------+<-step---+
-                 |                       | dac_p, dac_n                               |
-                 |               +-------+--------------------------------------------+--+
-                 +-------------->| lt_sar (SystemVerilog), clocked by delayed valid,      |
-                                 | cleared while SAMPLE is high: DOUT[9:0], DONE, LATE    |
-                                 +--------------------------------------------------------+
+               +------------+ botp[9:0] +-----------+ topp  +---------------+ outp  +----------+
+    VINP -50R->| lt_sampler |<=========>| lt_cdac p |------>|               |------>|          |-> dec (SR latch)
+    VINN -50R->| input TGs  | botn[9:0] | lt_cdac n |------>| lt_comparator | outn  | lt_valid |-> valid
+    SAMPLE --->| top-plate  |<=========>+-----------+ topn  |  (StrongARM)  |------>|  (NAND)  |
+               | switches   |  vcm        ^^ bottom plates  +-------^-------+       +----+-----+
+               | VCM, phases|             ||                        | clkc             |
+               +--+------+--+     +-------++------+         +-------+--------+         |
+    drv_en, drv_en_b     |sample_d| lt_driver x2  | VREF    | lt_delay       |<-valid--+
+                  +------|------->| NAND/NOR and  | (1 nF,  | driver replica |
+                         |        | split-gate inv|  damped)| starved stage  |<-done---+
+                         |        +-------^-------+         +----------------+<-step---+
+                         |                | dac_p, dac_n                               |
+                         |        +-------+--------------------------------------------+--+
+                         +------->| lt_sar (SystemVerilog) in d_cosim, clocked by delayed  |
+                                  | valid, reset while SAMPLE is high: dout[9:0], done, late|
+                                  +---------------------------------------------------------+
 
 2. Pins
 =======
@@ -90,9 +90,9 @@ each output with 2 fF. VDD, VSS and VREF reach the pins through 10 ohm, a
 3.1 Conversion
 --------------
 
-While SAMPLE is high the input gates are closed, the top plates are held at
-VDD/2 and the controller is held in its start state. SAMPLE falling opens the
-top-plate switches, which is the sampling instant, then opens the input
+While SAMPLE is high the input gates conduct, the top plates are held at
+VDD/2 and the controller is held in its start state. SAMPLE falling turns
+off the top-plate switches, which is the sampling instant, then the input
 gates, then enables the drivers with C9 at VREF on both sides, and finally
 releases the loop. The comparator decides ten times. After each decision the
 controller moves the array by one step of the switching table, and the delay
@@ -100,7 +100,7 @@ cell fires the next decision once the DAC has settled. After the tenth
 decision DONE rises and DOUT holds the new word.
 
 SAMPLE rising stops the loop, turns the drivers off, shorts the top plates to
-each other and to VDD/2, and only then closes the input gates. DONE falls
+each other and to VDD/2, and only then turns the input gates on. DONE falls
 with SAMPLE rising. DOUT and LATE hold until the next word is loaded, so the
 host can read them at any time in that interval.
 
@@ -133,7 +133,7 @@ weight of the bit under trial.
 ----------------------
 
 While RST_N is low the controller is cleared, DOUT is 0, DONE and LATE are
-low, and the step output is held. The delay cell then releases one decision
+low, and the controller's step output is held. The delay cell then releases one decision
 after SAMPLE falls and stops, so the loop does not free-run in reset. The
 first conversion after RST_N rises starts at the next falling edge of SAMPLE.
 The delay-cell bias has its own start-up circuit and settles within the
@@ -172,7 +172,7 @@ figures are from the two tt runs above.
    * - SAMPLE rising to DONE falling, tt
      - 0.92 ns
      -
-   * - DOUT settled ahead of DONE rising at the pins, tt
+   * - DOUT edges ahead of DONE rising at the pins, tt
      - 0.11 ns
      -
    * - SAMPLE rising to LATE rising on a cut conversion, tt
@@ -258,29 +258,49 @@ below.
 -----------------------------
 
 The figures of the comparator and the delay cell inside the converter are
-given in the table below, with the extracted core.
+given in the table below, with the extracted core. They are from
+``signoff sim`` runs of comp_delay, comp_noise and startup on the sources of
+commit cf6462c, whose worst values equal those of the CI runs.
 
 .. list-table::
    :header-rows: 1
-   :widths: 46 30 24
+   :widths: 36 11 11 11 11 20
 
    * - parameter
-     - value
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
      - limit
-   * - comparator decision at 1 mV in the self-timed loop
-     - 0.50 ns at tt, 1.12 ns (ss_cold)
-     - at most 2 ns
-   * - comparator input-referred noise, .noise estimate
-     - 0.40 mV rms (ss_hot)
-     - at most 1 mV
-   * - delay-cell bias start-up after a 10 us supply ramp
-     - 406 ns (ss_cold)
-     - at most 1000 ns
-   * - delay-cell bias current
-     - 13.0 uA (ss_hot) to 30.6 uA (ff_cold)
-     - 6 to 60 uA
+   * - comparator decision at 1 mV in the self-timed loop (ns)
+     - 0.50
+     - 1.12
+     - 0.80
+     - 0.34
+     - at most 2
+   * - comparator input-referred noise, .noise estimate (mV rms)
+     - 0.36
+     - 0.25
+     - 0.40
+     - 0.32
+     - at most 1
+   * - delay-cell bias start-up after a 10 us supply ramp (ns)
+     - 189
+     - 406
+     - 308
+     - 96
+     - at most 1000
+   * - delay-cell bias current (uA)
+     - 20.4
+     - 16.6
+     - 13.0
+     - 30.6
+     - 6 to 60
    * - clkc edges after power-up with the controller in reset
-     - 1 at every corner
+     - 1
+     - 1
+     - 1
+     - 1
      - exactly 1
 
 The noise figure is an estimate from a .noise run at the integration-phase
@@ -311,28 +331,58 @@ given in the table below, each from the extracted cell.
 5.3 Sampler
 -----------
 
-The sampler's figures are given in the table below. The sampler, drivers
-and array are schematics.
+The sampler's figures are given in the table below. They are from
+``signoff sim`` runs of track and lag on the sources of commit cf6462c, whose
+worst values equal those of the CI runs. The sampler, drivers and arrays are
+schematics. The lag is that of the charge held on the array behind the
+top-switch gate's mid-rail crossing, at a 50 mV/ns input slope.
 
 .. list-table::
    :header-rows: 1
-   :widths: 46 30 24
+   :widths: 36 11 11 11 11 20
 
    * - parameter
-     - value
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
      - limit
-   * - lag of the sampled charge behind the top-switch gate, worst of five levels
-     - 0.218 ns (ss_hot)
-     - -0.25 to 0.25 ns
-   * - spread of that lag over the levels
-     - 0.061 ns (ss_cold)
-     - at most 0.064 ns
-   * - top plates over both SAMPLE edges near Nyquist
-     - 0.161 V (ss_cold) to 1.617 V (ff_cold)
-     - -0.3 to 2.0 V
-   * - time with an input gate and a driver conducting together
-     - 0 ns at every corner
-     - 0 ns
+   * - lag, worst of five levels (ns)
+     - 0.127
+     - 0.217
+     - 0.218
+     - 0.069
+     - -0.25 to 0.25
+   * - spread of the lag over the levels (ns)
+     - 0.025
+     - 0.061
+     - 0.041
+     - 0.016
+     - at most 0.064
+   * - top-plate gain at mid-scale
+     - 0.861
+     - 0.886
+     - 0.884
+     - 0.829
+     -
+   * - lowest top plate over both SAMPLE edges near Nyquist (V)
+     - 0.236
+     - 0.161
+     - 0.174
+     - 0.291
+     - at least -0.3
+   * - highest top plate over both SAMPLE edges near Nyquist (V)
+     - 1.595
+     - 1.567
+     - 1.593
+     - 1.617
+     - at most 2.0
+   * - time with an input gate and a driver conducting together (ns)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
 
 5.4 Mismatch
 ------------
