@@ -208,15 +208,12 @@ runs in d_cosim with the delays of the corner's Liberty.
 5.1 Converter
 -------------
 
-The converter's figures are given in the table below. The settling residue
-at each corner is from ``signoff sim`` runs of settle on commit 8d485cf, whose
-circuits and settle bench are those of 3c8dbeb. A single value is the worst
-over the four corners, with its corner named. Every row is from the
-extracted core.
+The figures of the 64-sample record at tt are given in the table below,
+with the extracted core.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 38 28
+   :widths: 50 25 25
 
    * - parameter
      - value
@@ -227,21 +224,56 @@ extracted core.
    * - missing bits, same record
      - 0
      - 0
-   * - error after best-fit offset and gain, 16 samples, tt / ss_cold / ss_hot / ff_cold
-     - 0.85 / 1.13 / 0.72 / 1.52 LSB
-     - at most 2 LSB
-   * - same at 12.5 MS/s (stretch)
-     - 0.75 / 1.31 / 0.86 / 1.34 LSB
-     - at most 2 LSB
-   * - reference error at a decision, scaled by abs(Dp - Dn) / 512
-     - 0.103 LSB (ff_cold)
-     - at most 0.25 LSB
-   * - DAC settling residue at a decision, reltol 1e-4, tt / ss_cold / ss_hot / ff_cold
-     - 0.034 / 0.036 / 0.031 / 0.036 LSB
-     - at most 0.25 LSB
-   * - lead of dec over the controller clock less the controller's dec setup
-     - 0.43 ns at tt, 0.14 ns (ss_cold)
-     - at least 0 ns
+
+The figures of the 16-conversion record and the settling bench at each
+corner are given in the table below, with the extracted core. The error rows
+are from the CI run of 3c8dbeb. The reference error and the dec slack are
+from ``signoff sim`` runs of conv16 on the sources of commit cf6462c, whose
+error rows and conversion times agree with the CI runs at the precision
+given here. The settling residue is from ``signoff sim`` runs of
+settle on commit 8d485cf, whose circuits and settle bench are those of
+3c8dbeb.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 11 11 11 11 20
+
+   * - parameter
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - limit
+   * - error after best-fit offset and gain, 16 samples (LSB)
+     - 0.85
+     - 1.13
+     - 0.72
+     - 1.52
+     - at most 2
+   * - same at 12.5 MS/s, stretch (LSB)
+     - 0.75
+     - 1.31
+     - 0.86
+     - 1.34
+     - at most 2
+   * - reference error at a decision, scaled by abs(Dp - Dn) / 512 (LSB)
+     - 0.078
+     - 0.062
+     - 0.065
+     - 0.103
+     - at most 0.25
+   * - DAC settling residue at a decision, reltol 1e-4 (LSB)
+     - 0.034
+     - 0.036
+     - 0.031
+     - 0.036
+     - at most 0.25
+   * - lead of dec over the controller clock less its dec setup (ns)
+     - 0.43
+     - 0.14
+     - 0.20
+     - 0.34
+     - at least 0
 
 Missing bits are output bits that never change over the record. A stuck or
 tied bit shows there, but a single missing code does not, so missing codes
@@ -307,26 +339,37 @@ The noise figure is an estimate from a .noise run at the integration-phase
 operating point, integrated over 1/(2 t_int), because ngspice has no
 periodic noise analysis.
 
-The drawn cells are also checked alone in signoff/lt_core.toml, which passed
-DRC and LVS in the same CI runs. Its figures, from the run of 5502026, are
-given in the table below, each from the extracted cell.
+The drawn cells are also checked alone in signoff/lt_core.toml, at tt and
+the two process extremes, and passed DRC and LVS in the CI runs. Their
+figures with the extracted cells are given in the table below, from
+``signoff sim`` runs of core_comp, core_valid and core_delay on the sources
+of commit cf6462c. The ss_cold and ff_cold values equal those of the CI run
+of 5502026.
 
 .. list-table::
    :header-rows: 1
-   :widths: 46 30 24
+   :widths: 43 12 12 12 21
 
    * - parameter
-     - value
+     - tt
+     - ss_cold
+     - ff_cold
      - limit
-   * - comparator decision at 1 mV into lt_valid (core_comp)
-     - 0.287 ns at ff_cold, 1.065 ns (ss_cold)
-     - at most 2 ns
-   * - dec and decb settled after valid (core_valid)
-     - 0.081 ns at ff_cold, 0.135 ns (ss_cold)
-     - at most 0.25 ns
-   * - delay-cell wait from step to clkc (core_wait)
-     - 1.02 ns at ff_cold, 2.34 ns (ss_cold)
-     - at most 2.5 ns
+   * - comparator decision at 1 mV into lt_valid (ns)
+     - 0.439
+     - 1.065
+     - 0.287
+     - at most 2
+   * - dec and decb settled after valid (ns)
+     - 0.106
+     - 0.135
+     - 0.081
+     - at most 0.25
+   * - delay-cell wait from step to clkc (ns)
+     - 1.46
+     - 2.34
+     - 1.02
+     - at most 2.5
 
 5.3 Sampler
 -----------
@@ -388,7 +431,7 @@ top-switch gate's mid-rail crossing, at a 50 mV/ns input slope.
 ------------
 
 The mismatch rows run eight fixed seeds at each corner, with every MIM unit
-of both arrays drawn on its own. Their figures are given in the table below.
+of both arrays given its own random draw. Their figures are given in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -421,7 +464,7 @@ error 345 LSB, dec slack -0.064 ns). One die cannot have that pairing, and it
 stays a listed miss (doc/design_review.rst, R12).
 
 6. Error budget
-==================
+===============
 
 The error budget near Nyquist at the worst corner with mismatch, referred to
 the input, is given in the table below. Each term comes from the behavioural
@@ -454,7 +497,8 @@ and seed, and the table names the simulation that sets each one.
 ========
 
 The power at 10 MS/s and tt, from the 64-sample record of the CI run of
-3c8dbeb, is given by supply in the table below. Each supply's power is its
+3c8dbeb, is given by supply in the table below. The specification's limit is
+1.7 mW. Each supply's power is its
 current through the package into the pin times the pin voltage to the chip's
 VSS, averaged over whole sampling periods. The logic's share comes from
 OpenSTA on the synthesised controller at the activity of the same record.
@@ -477,7 +521,7 @@ OpenSTA on the synthesised controller at the activity of the same record.
      - lt_sar
      - 0.256 mW
    * - total
-     - limit 1.7 mW
+     - reference charge included
      - 0.580 mW
 
 The VDD share is not split further between the blocks, because they share
@@ -552,8 +596,8 @@ The blocks and their sizes are summarised in the table below.
 10. Verification status
 =======================
 
-Every locked row of the converter that has its parts built is met at the
-four corners. lt_comparator, lt_valid and lt_delay are drawn, pass DRC and
+Every locked row of the converter whose parts are built is met at each
+corner where it runs. lt_comparator, lt_valid and lt_delay are drawn, pass DRC and
 LVS, and are simulated extracted by every converter bench. The controller
 meets the switching table, over-range inputs and every cut point in an
 Icarus testbench with an ideal comparator, on the RTL and on the synthesised
@@ -578,12 +622,13 @@ The following is not verified.
 * The sampler, drivers and arrays are not drawn, so their parasitics are
   estimated wire loads. The drawn cells are extracted with capacitance only,
   and the DRC of lt_core runs neither antenna nor density rules.
-* Noise in the converter runs comes only from the .noise estimate of the
-  comparator, since devices are silent in a transient.
+* The converter runs hold no device noise, because devices are silent in a
+  transient. The comparator noise is a .noise estimate, and the noise terms
+  of the error budget come from the model.
 * The converter benches use an input common mode of 0.8 V, 50 ohm sources
   and SAMPLE high for 25 ns or 20 ns. The run of the timing diagram at
   25 MS/s (10 ns high) shows the late words only, and its codes are not
   judged.
 
-These items are listed in signoff/pending, and doc/design_review.rst keeps
-each finding with its state.
+The open rows and parts among them are listed in signoff/pending, and
+doc/design_review.rst keeps each finding with its state.
