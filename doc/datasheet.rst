@@ -185,7 +185,7 @@ risen rather than on the rising edge itself.
 
 The worst conversion time at each corner and at each crossing point of
 section 5.5 is plotted below (doc/conversion_time.py, with the figures typed
-in from the runs named there). Every conversion ends inside the 60 ns that
+in from the CI runs and from doc/crossings.rst). Every conversion ends inside the 60 ns that
 the 12.5 MS/s stretch leaves after a 20 ns SAMPLE high time.
 
 .. image:: conversion_time.png
@@ -196,14 +196,15 @@ the 12.5 MS/s stretch leaves after a 20 ns SAMPLE high time.
 Corners are tt (1.80 V, 27 C, typical passives), ss_cold (1.71 V, -40 C,
 resistors and capacitors high), ss_hot (1.71 V, 85 C, resistors low,
 capacitors high) and ff_cold (1.89 V, -40 C, resistors and capacitors low).
-VREF is 1.6 V at every corner. Unless a table names another run, the
-figures are from the CI runs (.ci/run in a clean clone) of commits 5502026
-and 3c8dbeb, which have the same circuits and benches. The SNDR, error,
-power and mismatch figures are from 3c8dbeb. "Extracted core" means that lt_comparator,
-lt_valid and lt_delay are simulated from the netlists extracted from their
-layout, with capacitance only, while every other block is a SPICE schematic
-of kit devices with junction areas and estimated wire loads. The controller
-runs in d_cosim with the delays of the corner's Liberty.
+VREF is 1.6 V at every corner. Unless a table names another run, the figures
+are from the CI runs (.ci/run in a clean clone) of commits 5502026 and
+3c8dbeb, which have the same circuits and benches. The SNDR, error, power
+and mismatch figures are from 3c8dbeb. "Extracted core" means that
+lt_comparator, lt_valid and lt_delay are simulated from the netlists
+extracted from their layout, with capacitance only, while every other block
+is a SPICE schematic of kit devices with junction areas and estimated wire
+loads. The controller runs in d_cosim with the delays of the corner's
+Liberty.
 
 5.1 Converter
 -------------
@@ -230,9 +231,8 @@ corner are given in the table below, with the extracted core. The error rows
 are from the CI run of 3c8dbeb. The reference error and the dec slack are
 from ``signoff sim`` runs of conv16 on the sources of commit cf6462c, whose
 error rows and conversion times agree with the CI runs at the precision
-given here. The settling residue is from ``signoff sim`` runs of
-settle on commit 8d485cf, whose circuits and settle bench are those of
-3c8dbeb.
+given here. The settling residue is from ``signoff sim`` runs of settle on
+commit 8d485cf, whose circuits and settle bench are those of 3c8dbeb.
 
 .. list-table::
    :header-rows: 1
