@@ -14,7 +14,9 @@ RTL_TIMING  := $(RTL_OUT)/lt_sar_timing.sp
 RTL_OUTPUTS := $(RTL_COSIM) $(RTL_NETLIST) $(RTL_TIMING)
 
 .PHONY: rtl rtl-clean
-rtl: $(RTL_OUTPUTS)
+rtl: $(RTL_OUTPUTS) flow
+
+include flow/flow.mk
 
 # ----------------------------------------------------------------------------
 # d_cosim model

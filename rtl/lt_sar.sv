@@ -15,9 +15,13 @@ module lt_sar (
     output logic [9:0] dac_p
 );
 
-    localparam logic [9:0] START = 10'b10_0000_0000;
-
     logic       clear;
+    logic       started;
+    logic [8:0] later;
+    logic       drop_p9;
+    logic       drop_n9;
+    logic [8:0] low_p;
+    logic [8:0] low_n;
     logic [9:0] select;
     logic       first;
     logic       last;
@@ -37,6 +41,9 @@ module lt_sar (
     // A one-hot register marks the decision in progress, select[9] the first
     // and select[0] the tenth. Being a register, it reaches every DAC
     // multiplexer long before dec does, so dec passes one multiplexer only.
+    // select[9] and C9 are stored inverted, because the kit's set flops are
+    // 0.4 ns slower from clock to Q than its reset flops at ss_100C_1v60.
+    assign select = {~started, later};
     assign first = select[9];
     assign last  = select[0];
 
@@ -51,21 +58,30 @@ module lt_sar (
     // Bit cycle
     always_ff @(posedge valid or posedge clear) begin
         if (clear) begin
-            select <= START;
-            dac_p  <= START;
-            dac_n  <= START;
-            done   <= 1'b0;
-            step   <= 1'b0;
+            started     <= 1'b0;
+            later       <= '0;
+            drop_p9     <= 1'b0;
+            drop_n9     <= 1'b0;
+            low_p       <= '0;
+            low_n       <= '0;
+            done        <= 1'b0;
+            step        <= 1'b0;
         end else begin
-            for (int i = 0; i < 10; i++) begin
-                dac_p[i] <= pick[i] ? dec   : dac_p[i] | arm[i];
-                dac_n[i] <= pick[i] ? dec_b : dac_n[i] | arm[i];
+            for (int i = 0; i < 9; i++) begin
+                low_p[i] <= pick[i] ? dec   : low_p[i] | arm[i];
+                low_n[i] <= pick[i] ? dec_b : low_n[i] | arm[i];
             end
-            select <= last ? select : select >> 1;
-            done   <= done | last;
-            step   <= ~step;
+            drop_p9 <= first ? dec_b : drop_p9;
+            drop_n9 <= first ? dec   : drop_n9;
+            started <= 1'b1;
+            later   <= last ? later : select[9:1];
+            done    <= done | last;
+            step    <= ~step;
         end
     end
+
+    assign dac_p = {~drop_p9, low_p};
+    assign dac_n = {~drop_n9, low_n};
 
     // Output word
     // word_cut reloads on every SAMPLE rise and word_done copies it on the
