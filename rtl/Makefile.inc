@@ -1,5 +1,5 @@
 # ============================================================================
-# Makefile.inc   controller build: d_cosim model, synthesis, timing
+# Makefile.inc   controller build: d_cosim model, flow, timing
 # ============================================================================
 # Included by the top Makefile and runnable alone from the project root:
 #   make -f rtl/Makefile.inc rtl
@@ -9,9 +9,8 @@ RTL_SOURCES := rtl/lt_sar.sv
 RTL_CORNERS := 0 1 2 3
 
 RTL_COSIM   := $(RTL_OUT)/lt_sar_cosim.so
-RTL_NETLIST := $(RTL_OUT)/lt_sar_synth.v
 RTL_TIMING  := $(RTL_OUT)/lt_sar_timing.sp
-RTL_OUTPUTS := $(RTL_COSIM) $(RTL_NETLIST) $(RTL_TIMING)
+RTL_OUTPUTS := $(RTL_COSIM) $(RTL_TIMING)
 
 .PHONY: rtl rtl-clean
 rtl: $(RTL_OUTPUTS) flow
@@ -33,18 +32,10 @@ $(RTL_COSIM): rtl/lt_sar_cosim.sv $(RTL_SOURCES)
 	@test -f $@ || { tail -20 $(RTL_OUT)/vlnggen.log; echo "vlnggen made no $@"; exit 1; }
 
 # ----------------------------------------------------------------------------
-# Synthesis
+# Timing of the routed block at the four Liberty corners
 # ----------------------------------------------------------------------------
-$(RTL_NETLIST): $(RTL_SOURCES) rtl/lt_sar_synth.tcl
+$(RTL_OUT)/sta_%.param: $(FLOW_DONE) rtl/lt_sar_sta.tcl
 	@mkdir -p $(RTL_OUT)
-	rm -f $@
-	TMPDIR=/tmp yosys -q -l $(RTL_OUT)/lt_sar_synth.log -c rtl/lt_sar_synth.tcl
-	@test -s $@ || { echo "yosys made no $@"; exit 1; }
-
-# ----------------------------------------------------------------------------
-# Timing at the four Liberty corners
-# ----------------------------------------------------------------------------
-$(RTL_OUT)/sta_%.param: $(RTL_NETLIST) rtl/lt_sar_sta.tcl
 	rm -f $@ $(RTL_OUT)/sta_$*.rpt
 	SAR_CORNER=$* sta -no_splash -exit rtl/lt_sar_sta.tcl > $(RTL_OUT)/sta_$*.log 2>&1 \
 	    || { tail -20 $(RTL_OUT)/sta_$*.log; exit 1; }

@@ -1,9 +1,11 @@
 # ============================================================================
-# lt_sar_sta.tcl   OpenSTA timing of the lt_sar netlist at one corner
+# lt_sar_sta.tcl   OpenSTA timing of the routed lt_sar at one corner
 # ============================================================================
 set corner  $::env(SAR_CORNER)
 set out     build/rtl
-set netlist $out/lt_sar_synth.v
+set routed  build/flow/work/results/sky130hd/lt_sar/base
+set netlist $routed/6_final.v
+set spef    $routed/6_final.spef
 set corners {tt_025C_1v80 ss_n40C_1v60 ss_100C_1v60 ff_n40C_1v95}
 
 # The period only anchors the reports, every figure is taken from the edge.
@@ -30,7 +32,7 @@ if {![string is integer -strict $corner] || $corner < 0 || $corner > 3} {
 }
 set lib_corner [lindex $corners $corner]
 set liberty $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__$lib_corner.lib
-foreach file [list $liberty $netlist] {
+foreach file [list $liberty $netlist $spef] {
     if {![file exists $file]} {
         fail "missing $file"
     }
@@ -39,7 +41,7 @@ foreach file [list $liberty $netlist] {
 read_liberty $liberty
 read_verilog $netlist
 link_design lt_sar
-set_wire_load_model -name Small
+read_spef $spef
 
 # Every figure below is read in ns and pF
 if {abs([sta::unit_scale time] / 1e-9 - 1) > 1e-6 || abs([sta::unit_scale capacitance] / 1e-12 - 1) > 1e-6} {
@@ -49,8 +51,8 @@ if {abs([sta::unit_scale time] / 1e-9 - 1) > 1e-6 || abs([sta::unit_scale capaci
 # ----------------------------------------------------------------------------
 # Constraints
 # ----------------------------------------------------------------------------
-# No clock tree yet: both clocks are propagated from their ports, so the
-# loaded port nets count in every latency.
+# Both clocks are propagated from their ports through the routed tree, so
+# every delay below counts from the valid pin of the block.
 create_clock -name valid  -period $period [get_ports valid]
 create_clock -name sample -period 100.0   [get_ports sample]
 set_clock_groups -asynchronous -group valid -group sample
