@@ -65,9 +65,9 @@ if {![regexp {Found (\d+) unannotated drivers} $unannotated]} {
 }
 foreach line [split $unannotated "\n"] {
     if {[regexp {^\s+(\S+/\S+)$} $line -> name]} {
-        set net [get_nets -of_objects [get_pins $name]]
-        if {[llength [get_pins -quiet -of_objects $net -filter "direction == input"]]
-            || [llength [get_ports -quiet -of_objects $net]]} {
+        set net [[get_pins $name] net]
+        if {$net ne "NULL" && ([llength [get_pins -quiet -of_objects $net -filter "direction == input"]]
+                               || [llength [get_ports -quiet -of_objects $net]])} {
             fail "driver $name has loads and no parasitics"
         }
     }

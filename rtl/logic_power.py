@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 # ============================================================================
-# logic_power.py   lt_sar power from OpenSTA at a recorded activity
+# logic_power.py   routed lt_sar power from OpenSTA at a recorded activity
 # ============================================================================
-"""Print the power of the synthesised controller over a stimulus record.
+"""Print the power of the routed controller over a stimulus record.
 
 The stimulus is a CSV file with the header time_ns,rst_n,sample,dec,valid.
 Each row gives the input levels from its time on, rows are in time order, and
@@ -23,6 +23,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 HEADER = ["time_ns", "rst_n", "sample", "dec", "valid"]
 CORNERS = ["tt_025C_1v80", "ss_n40C_1v60", "ss_100C_1v60", "ff_n40C_1v95"]
+ROUTED = ROOT / "build/flow/work/results/sky130hd/lt_sar/base"
 
 # Flop clock-to-Q in the functional models, in ns. The combinational models
 # have no delay, so only flops order the events.
@@ -157,7 +158,7 @@ STA_SCRIPT = """\
 read_liberty {liberty}
 read_verilog {netlist}
 link_design lt_sar
-set_wire_load_model -name Small
+read_spef {spef}
 create_clock -name valid  -period {valid_period:.6f} [get_ports valid]
 create_clock -name sample -period {sample_period:.6f} [get_ports sample]
 set_clock_groups -asynchronous -group valid -group sample
@@ -185,14 +186,15 @@ def clock_periods(rows):
     return periods
 
 
-def report_power(rows, netlist, dump, corner, work):
+def report_power(rows, netlist, spef, dump, corner, work):
     liberty = (Path(os.environ.get("PDK_ROOT", "")) / "sky130A/libs.ref/sky130_fd_sc_hd/lib"
                / f"sky130_fd_sc_hd__{CORNERS[corner]}.lib")
     if not liberty.is_file():
         raise PowerError(f"missing Liberty {liberty}")
     script = Path(work) / "power.tcl"
     script.write_text(STA_SCRIPT.format(liberty=liberty, netlist=Path(netlist).resolve(),
-                                        dump=dump.name, **clock_periods(rows)))
+                                        spef=Path(spef).resolve(), dump=dump.name,
+                                        **clock_periods(rows)))
     text = run(["sta", "-no_splash", "-exit", script.name], work, "sta.log")
     for line in text.splitlines():
         if line.startswith("Error") or line.startswith("Warning"):
@@ -227,7 +229,8 @@ def main(argv=None):
     parser.add_argument("--sc-corner", type=int, choices=range(len(CORNERS)), default=0,
                         help="Liberty corner: " + ", ".join(
                             f"{index} {name}" for index, name in enumerate(CORNERS)))
-    parser.add_argument("--netlist", default=str(ROOT / "build/rtl/lt_sar_synth.v"))
+    parser.add_argument("--netlist", default=str(ROUTED / "6_final.v"))
+    parser.add_argument("--spef", default=str(ROUTED / "6_final.spef"))
     parser.add_argument("--work", help="folder for the run (default: a new one under build/rtl)")
     parser.add_argument("--detail", action="store_true",
                         help="also print the internal, switching and leakage parts")
@@ -236,8 +239,10 @@ def main(argv=None):
     try:
         rows = read_stimulus(args.stimulus)
         netlist = Path(args.netlist)
-        if not netlist.is_file():
-            raise PowerError(f"missing netlist {netlist} (make -f rtl/Makefile.inc rtl)")
+        spef = Path(args.spef)
+        for file in (netlist, spef):
+            if not file.is_file():
+                raise PowerError(f"missing {file} (make -f rtl/Makefile.inc rtl)")
         if args.work:
             work = Path(args.work)
             work.mkdir(parents=True, exist_ok=True)
@@ -247,7 +252,7 @@ def main(argv=None):
             work = Path(tempfile.mkdtemp(prefix="power_", dir=base))
 
         dump = simulate(rows, netlist, work)
-        internal, switching, leakage, total = report_power(rows, netlist, dump, args.sc_corner, work)
+        internal, switching, leakage, total = report_power(rows, netlist, spef, dump, args.sc_corner, work)
     except PowerError as error:
         print(f"logic_power: {error}", file=sys.stderr)
         return 1

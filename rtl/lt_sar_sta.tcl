@@ -43,6 +43,24 @@ read_verilog $netlist
 link_design lt_sar
 read_spef $spef
 
+# Every driver must carry parasitics, except the tree's dummy loads, whose
+# outputs drive nothing
+sta::redirect_string_begin
+report_parasitic_annotation -report_unannotated
+set unannotated [sta::redirect_string_end]
+if {![regexp {Found (\d+) unannotated drivers} $unannotated]} {
+    fail "no parasitic annotation report"
+}
+foreach line [split $unannotated "\n"] {
+    if {[regexp {^\s+(\S+/\S+)$} $line -> name]} {
+        set net [[get_pins $name] net]
+        if {$net ne "NULL" && ([llength [get_pins -quiet -of_objects $net -filter "direction == input"]]
+                               || [llength [get_ports -quiet -of_objects $net]])} {
+            fail "driver $name has loads and no parasitics"
+        }
+    }
+}
+
 # Every figure below is read in ns and pF
 if {abs([sta::unit_scale time] / 1e-9 - 1) > 1e-6 || abs([sta::unit_scale capacitance] / 1e-12 - 1) > 1e-6} {
     fail "report units are not ns and pF"
@@ -141,7 +159,7 @@ set dec_hold    [expr {-$hold_slack}]
 # ----------------------------------------------------------------------------
 set fields {slew cap input_pins fanout}
 sta::redirect_file_begin $out/sta_$corner.rpt
-puts "lt_sar at $lib_corner, outputs loaded with $load pF"
+puts "lt_sar routed ([file tail $netlist], [file tail $spef]) at $lib_corner, outputs loaded with $load pF"
 report_units
 report_checks -from [get_clocks valid] -to $outputs -path_delay max \
     -fields $fields -digits 4 -format full_clock_expanded

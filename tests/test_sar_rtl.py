@@ -1,5 +1,5 @@
 # ============================================================================
-# test_sar_rtl.py   controller RTL, netlist, d_cosim model and logic power
+# test_sar_rtl.py   controller RTL, routed netlist, d_cosim model and logic power
 # ============================================================================
 import math
 import os
@@ -19,6 +19,8 @@ RTL = ROOT / "rtl" / "lt_sar.sv"
 TESTBENCH = CASES / "sar_tb.sv"
 POWER = ROOT / "rtl" / "logic_power.py"
 MODELS = Path("sky130A/libs.ref/sky130_fd_sc_hd/verilog")
+ROUTED = ROOT / "build" / "flow" / "work" / "results" / "sky130hd" / "lt_sar" / "base"
+ADC = ROOT / "spice" / "lt_adc.sp"
 
 # Conversions in sar_tb.sv: 2052 full ones, ten cut, ten after them, three more
 TB_CONVERSIONS = 2075
@@ -41,7 +43,7 @@ def run(command, cwd=ROOT, check=True):
 
 @pytest.fixture(scope="session")
 def built():
-    """The d_cosim model, netlist and timing file, made by the rtl rules."""
+    """The d_cosim model, routed block and timing file, made by the rtl rules."""
     run(["make", "-f", "rtl/Makefile.inc", "rtl"])
     return BUILD
 
@@ -77,7 +79,7 @@ def test_rtl_meets_the_switching_table(tmp_path):
 
 
 def test_netlist_meets_the_switching_table(tmp_path, built):
-    sources = [built / "lt_sar_synth.v", *pdk_models()]
+    sources = [ROUTED / "6_final.v", *pdk_models()]
     conversions, checks, failures, log = run_testbench(
         tmp_path, sources, ["GATE_LEVEL", "FUNCTIONAL", "UNIT_DELAY=#0.05"])
     assert conversions == TB_CONVERSIONS
@@ -94,13 +96,13 @@ SLIPS = {
     "LSB stored inverted": (
         "word_done[0] <= load_lsb ? dec : hold_lsb;", "word_done[0] <= load_lsb ? ~dec : hold_lsb;"),
     "n side switched like the p side": (
-        "dac_n[i] <= pick[i] ? dec_b :", "dac_n[i] <= pick[i] ? dec   :"),
+        "low_n[i] <= pick[i] ? dec_b :", "low_n[i] <= pick[i] ? dec   :"),
     "done after the ninth decision": (
         "assign last  = select[0];", "assign last  = select[1];"),
     "no copy before the output multiplexer": (
         "assign first = select[9];", "assign first = 1'b0;"),
     "step never toggled": (
-        "step   <= ~step;", "step   <= step;"),
+        "step    <= ~step;", "step    <= step;"),
 }
 
 
@@ -260,6 +262,38 @@ def test_timing_figures_match_the_reports(built, corner):
     assert figures[("dec_hold", corner)] == pytest.approx(-slacks["min"] * 1e-9, abs=1e-13)
 
 
+def test_reports_time_the_routed_block(built):
+    spef = ROUTED / "6_final.spef"
+    for corner in range(4):
+        report = built / f"sta_{corner}.rpt"
+        assert report.read_text().startswith("lt_sar routed (6_final.v, 6_final.spef) at ")
+        assert report.stat().st_mtime >= spef.stat().st_mtime
+    assert (built / "lt_sar_timing.sp").stat().st_mtime >= spef.stat().st_mtime
+
+
+COSIM_MODEL = re.compile(r"^\.model lt_sar_model d_cosim .*?\n\+ delay=\{(.*?)\}$", re.MULTILINE)
+
+
+def test_cosim_delay_is_the_routed_clock_to_dac(built):
+    """The d_cosim instance must take, at each sc_corner, exactly the routed
+    valid-to-DAC figure of that corner, never a smaller one."""
+    found = COSIM_MODEL.findall(ADC.read_text())
+    assert len(found) == 1, "lt_adc.sp has no single d_cosim delay"
+    expression = found[0]
+    names = re.findall(r"sc_corner == (\d) \? (\w+)", expression)
+    default = re.findall(r": (\w+)$", expression)
+    chosen = {int(corner): name for corner, name in names}
+    chosen[3] = default[0] if default else None
+    assert chosen == {corner: f"sar_dac_delay_{corner}" for corner in range(4)}, expression
+
+    figures = read_timing(built / "lt_sar_timing.sp")
+    for corner in range(4):
+        report = (built / f"sta_{corner}.rpt").read_text()
+        delays = {port: float(delay) for port, delay in END_ROW.findall(report)}
+        dac = max(delay for port, delay in delays.items() if port.startswith("dac_") or port == "step")
+        assert figures[("sar_dac_delay", corner)] >= dac * 1e-9 - 1e-13
+
+
 @pytest.mark.parametrize("damage", ["missing", "garbled", "doubled"])
 def test_timing_collector_fails_on_a_bad_figure(tmp_path, built, damage):
     work = tmp_path / "build" / "rtl"
@@ -399,5 +433,12 @@ def test_power_fails_on_a_missing_file(tmp_path, built):
 def test_power_fails_on_a_missing_netlist(tmp_path):
     result, figures = power(CASES / "sar_stim_10m.csv", tmp_path / "work",
                             "--netlist", str(tmp_path / "absent.v"))
+    assert result.returncode != 0
+    assert not figures
+
+
+def test_power_fails_on_a_missing_spef(tmp_path, built):
+    result, figures = power(CASES / "sar_stim_10m.csv", tmp_path / "work",
+                            "--spef", str(tmp_path / "absent.spef"))
     assert result.returncode != 0
     assert not figures
