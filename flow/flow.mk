@@ -15,7 +15,7 @@ FLOW_SPEF    := $(FLOW_RESULTS)/6_final.spef
 FLOW_DONE    := $(FLOW_OUT)/lt_sar.done
 FLOW_SLACK   := $(FLOW_OUT)/lt_sar_slack.txt
 
-.PHONY: flow flow-figures flow-clean
+.PHONY: flow flow-figures flow-png flow-clean
 flow: $(FLOW_SLACK)
 
 # The old work folder goes first, so no stale stage survives a change.
@@ -42,3 +42,7 @@ flow-figures: $(FLOW_SLACK)
 
 flow-clean:
 	rm -rf $(FLOW_OUT)
+
+# The committed plot is remade only on request
+flow-png: $(FLOW_DONE)
+	$(if $(PYTHON_EXE),$(PYTHON_EXE),python3) flow/lt_sar_png.py doc/lt_sar_routed.png $(FLOW_RESULTS)/6_final.gds
