@@ -19,6 +19,11 @@ export CORE_UTILIZATION = 35
 export PLACE_DENSITY    = 0.55
 export CORE_MARGIN      = 4
 
+# Port buffers
+# The resizer picks clkdlybuf4s15_1 for port buffers by default, a delay
+# cell that added 0.2 ns to every DAC step at ss_n40C_1v60.
+export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2
+
 # Timing repair
 export HOLD_SLACK_MARGIN      = 0.05
 export SETUP_SLACK_MARGIN     = 0.02
