@@ -483,3 +483,62 @@ residuals after the fit are the largest of the record at every corner
 (-0.36 and +0.74 LSB at tt, -1.53 and +1.28 LSB at ff_cold), which points to
 a fixed transfer error near those codes rather than to timing. Its cause is
 not traced yet; the model's terms are to split it.
+
+5. Logic and flow
+=================
+
+5.1 Set flops too slow for the fast bit cycle
+---------------------------------------------
+The first routed controller missed setup at ss_100C_1v60 by 0.37 ns on 15
+endpoints, with valid timed at the shortest bit cycle of ff_cold (2.36 ns,
+conv16 at ff_cold on commit cf6462c). Every worst path started at select[9],
+which yosys had mapped to a set flop (dfstp_2, 1.31 ns from clock to Q
+against 0.94 ns for a dfrtp_1). Keeping dfstp out of the flow made it worse
+(-0.69 ns), because dfsbp took its place. select[9] and C9 are now stored
+inverted in reset flops (started, drop_p9 and drop_n9 in rtl/lt_sar.sv), and
+the worst setup slack became +0.014 ns at the slow corner.
+
+5.2 Word outputs held to one bit cycle
+--------------------------------------
+With every output constrained to settle within one bit cycle, dout missed by
+1.16 ns at the slow corner through mark_done, the late XOR and the 10-bit
+output multiplexer. dout and late change only on the tenth decision, and the
+next valid edge comes after a whole SAMPLE high time, so they now have five
+bit cycles (set_multicycle_path in flow/constraint.sdc). done keeps the one
+bit cycle, because a late done would let the delay cell start an eleventh
+decision.
+
+5.3 Delay cells as port buffers
+-------------------------------
+The stock flow buffered every port with clkdlybuf4s15_1, the resizer's
+default choice, which is a delay cell. It added 0.51 ns to each DAC output at
+ss_n40C_1v60. The flow now names buf_2 for port buffers (BUFFER_PORTS_ARGS),
+and the routed valid-to-DAC delay fell from 2.04 to 1.84 ns at
+ss_n40C_1v60 and from 0.99 to 0.92 ns at tt_025C_1v80.
+
+5.4 Routed delay longer than the synthesised one
+------------------------------------------------
+The routed block adds a clock tree of two clkbuf_16 levels (0.6 ns at
+ss_n40C_1v60) and port buffers to the valid-to-DAC path, so the d_cosim delay
+rose from the synthesised 0.56, 1.19, 1.09 and 0.37 ns to the routed 0.92,
+1.84, 1.77 and 0.60 ns at tt_025C_1v80, ss_n40C_1v60, ss_100C_1v60 and
+ff_n40C_1v95. Each decision waits for it, so conv16 with the first routed
+netlist (commit 199cf25, before 5.3) took 40.4, 65.5,
+61.1 and 28.7 ns at tt, ss_cold, ss_hot and ff_cold, against 36.3, 57.3,
+53.6 and 26.0 ns before (1.14). At 12.5 MS/s every ss_cold conversion was
+cut by SAMPLE, with an error of 1.90 LSB from the trial bits.
+
+5.5 Logic power of the clock tree
+---------------------------------
+On the 10 MS/s stimulus of tests/cases/sar_stim_10m.csv at tt, OpenSTA gives
+0.485 mW for the routed block with its parasitics, against 0.247 mW for the
+synthesised netlist with a wire-load model. The clock tree takes 43 % of it.
+A tree of clkbuf_4 and clkbuf_8 gave 0.427 mW with the same DAC delay, and
+was not taken.
+
+5.6 Icarus case on a string
+---------------------------
+The first reset test selected its case with a case statement on a string.
+Icarus printed "VVP ERROR" and still ran a case and exited with 0, so the run
+looked clean. The test now selects with if and else, and benches/reset.py
+fails on any error or warning in the tool logs.

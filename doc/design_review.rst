@@ -6,7 +6,8 @@ The plan was reviewed before any circuit was drawn, by reading it against the
 specification (faults F1 to F7), and a second reading added two more cases
 (R1, R2). A review of the first cut's results added R3 to R10, the crossing
 points added R11 and R12, and the extracted-core record R13. Bring-up of the
-transistor-level converter found four more (S1 to S4). The table below
+transistor-level converter found four more (S1 to S4), and the logic closure
+through the flow four (L1 to L4). The table below
 gives each finding with its failing case, its severity, the fix or the
 reason for none, the test or run that covers it and its state. Figures are
 from the runs named in the README's results table, or from doc/crossings.rst
@@ -40,8 +41,9 @@ for the crossing points, except where a row says otherwise.
      - dec from a NAND SR latch that holds through the reset. The controller
        clock is valid through buf_2, dlygate4sd3_1, dlygate4sd1_1 and buf_2.
      - comp_delay checks the decided sign and prints dec_lead_ns. conv16
-       prints dec_lead_ns and dec_slack_ns against the synthesised dec setup
-       (project row conv_dec_slack). The flow's hold slack comes with the flow.
+       prints dec_lead_ns and dec_slack_ns against the routed dec setup
+       (project row conv_dec_slack), and the flow bench prints the routed
+       block's hold slack.
      - met at all four corners (dec_slack_ns 0.141 ns worst, ss_cold)
    * - F3
      - One enable for both driver gates lets the 0-bit NMOS pull the input
@@ -58,7 +60,7 @@ for the crossing points, except where a row says otherwise.
      - high, corners and DNL
      - The wait covers a replica of a driver slice with its units, switched
        by the controller's own step output, then one starved stage (R4,
-       R5); d_cosim delay from the synthesised clock-to-DAC at the corner's
+       R5); d_cosim delay from the routed clock-to-DAC at the corner's
        Liberty; bridge edges from the Liberty transition.
      - settle prints the residue at every corner (project row conv_settle,
        0.25 LSB).
@@ -97,13 +99,13 @@ for the crossing points, except where a row says otherwise.
        network and port buffers, so the simulated DAC moves early and a late
        DAC step at ss would go unseen.
      - high, corners
-     - The delay is the STA path from the valid port, with a propagated
-       clock over the loaded port net, to the slowest DAC output, at all four
-       Liberty corners (0.73 ns tt, 1.56 ns ss_cold). The routed tree and
-       port buffers are not in it yet.
-     - conv16 at every corner runs with it; the post-route rerun waits for
-       the flow.
-     - open until the flow (signoff/pending, post-route-delay)
+     - The delay is the STA path of the routed block with its parasitics,
+       from the valid port through the clock tree to the slowest DAC output,
+       at all four Liberty corners (0.92 ns tt, 1.84 ns ss_cold), and the
+       dec bridge takes the routed dec setup (design notes, 5.4).
+     - conv16 at every corner runs with it. A pytest case fails when the
+       d_cosim delay of lt_adc.sp at any sc_corner is not the routed figure.
+     - fixed
    * - R2
      - Supply current read at the ideal sources of a chunked record misses
        most of the switching current, which the board capacitors supply.
@@ -282,8 +284,8 @@ for the crossing points, except where a row says otherwise.
      - Per-bit multiplexer on dec in the RTL and a longer clock chain; the
        logic closure (restructured dec path, clock tree) is still to come.
      - conv_dec_slack at every corner.
-     - met at all four corners (see F2); the logic closure of the flow is
-       still to come
+     - met at all four corners (see F2), and the routed block meets setup
+       and hold at both flow corners (L1)
    * - S4
      - The mismatch bench placed lt_valid without its decb port, so every
        sample was refused, and its rows ran at tt only although the
@@ -293,3 +295,37 @@ for the crossing points, except where a row says otherwise.
        corners (design notes, 2.10).
      - mismatch in CI at all four corners with 8 seeds; the crossing points.
      - fixed (25.6 mV and 0.249 LSB at worst, ff_cold)
+   * - L1
+     - With valid timed at the shortest ff_cold bit cycle (2.36 ns), the
+       routed controller missed setup at ss_100C_1v60 by 0.37 ns, from the
+       set flop that held select[9] (1.31 ns from clock to Q).
+     - high, the flow_setup row
+     - select[9] and C9 stored inverted in reset flops (design notes, 5.1).
+     - flow (flow_setup, flow_hold), sarbench and the Icarus testbench of
+       tests/test_sar_rtl.py on the RTL and the routed netlist.
+     - fixed, +0.029 ns at the slow corner
+   * - L2
+     - The stock flow buffered every port with a delay cell
+       (clkdlybuf4s15_1), 0.51 ns on each DAC step at ss_n40C_1v60.
+     - medium, conversion time
+     - buf_2 named for port buffers (design notes, 5.3).
+     - The routed timing file (sar_dac_delay) and conv16 at every corner.
+     - fixed
+   * - L3
+     - The cut-word flops capture done and the DAC registers on the same
+       SAMPLE edge that clears them, so a clock tree on SAMPLE that is slower
+       than the clear path would capture cleared values.
+     - high, every cut conversion
+     - None needed. The flow's sign-off STA times the clear arcs, which
+       gives the race a hold check on the routed block.
+     - flow (flow_hold, through the clear arcs at both corners).
+     - met, 0.26 ns worst hold slack (fast)
+   * - L4
+     - The routed tree and port buffers lengthen every decision (design
+       notes, 5.4), so ss_cold no longer converts inside the 60 ns that
+       12.5 MS/s leaves, and the word comes from the trial bits.
+     - medium, the conv_12m5 stretch row
+     - None yet. A shallower clock tree or a shorter delay-cell wait would
+       buy it back.
+     - conv16 at 12.5 MS/s (conv_12m5) at every corner.
+     - open
