@@ -7,7 +7,7 @@
 FLOW_OUT     := build/flow
 FLOW_WORK    := $(FLOW_OUT)/work
 FLOW_RESULTS := $(FLOW_WORK)/results/sky130hd/lt_sar/base
-FLOW_CORES   ?= 2
+FLOW_CORES   ?= 1
 FLOW_SOURCES := rtl/lt_sar.sv flow/config.mk flow/constraint.sdc flow/post_cts.tcl
 
 FLOW_NETLIST := $(FLOW_RESULTS)/6_final.v
@@ -18,7 +18,8 @@ FLOW_SLACK   := $(FLOW_OUT)/lt_sar_slack.txt
 .PHONY: flow flow-figures flow-png flow-clean
 flow: $(FLOW_SLACK)
 
-# The old work folder goes first, so no stale stage survives a change.
+# The old work folder goes first, so no stale stage survives a change. One
+# thread gave the same routed block as two for 60 % of the CPU time.
 $(FLOW_DONE): $(FLOW_SOURCES)
 	@test -n "$(FLOW_HOME)" && test -f "$(FLOW_HOME)/Makefile" || { echo "FLOW_HOME holds no ORFS"; exit 1; }
 	rm -rf $(FLOW_WORK) $@
