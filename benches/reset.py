@@ -57,7 +57,7 @@ def main():
     work = Path(folder) if folder else Path(tempfile.mkdtemp(prefix="reset_"))
     work.mkdir(parents=True, exist_ok=True)
 
-    total = 0
+    counts = {}
     for view, (sources, defines) in views().items():
         binary = f"reset_{view}.vvp"
         run(["iverilog", "-g2012", *[f"-D{define}" for define in defines], "-o", binary,
@@ -70,9 +70,11 @@ def main():
             count = int(found[0][1])
             if count != found[0][2].count("1"):
                 fail(f"garbled result for {view} {case}: {found[0]}")
-            print(f"unknown_{view}_{case} = {count}")
-            total += count
-    print(f"unknown_outputs = {total}")
+            counts[f"unknown_{view}_{case}"] = count
+
+    for name, count in counts.items():
+        print(f"{name} = {count}")
+    print(f"unknown_outputs = {sum(counts.values())}")
 
 
 if __name__ == "__main__":

@@ -526,7 +526,10 @@ ff_n40C_1v95. Each decision waits for it, so conv16 with the first routed
 netlist (commit 199cf25, before 5.3) took 40.4, 65.5,
 61.1 and 28.7 ns at tt, ss_cold, ss_hot and ff_cold, against 36.3, 57.3,
 53.6 and 26.0 ns before (1.14). At 12.5 MS/s every ss_cold conversion was
-cut by SAMPLE, with an error of 1.90 LSB from the trial bits.
+cut by SAMPLE, with an error of 1.90 LSB from the trial bits. The shortest
+bit cycle at ff_cold grew from 2.36 to 2.64 ns in that run and dec's lead
+stayed at 0.53 ns, so the flow's clock, taken from the earlier run, errs on
+the safe side.
 
 5.5 Logic power of the clock tree
 ---------------------------------
