@@ -545,3 +545,42 @@ The first reset test selected its case with a case statement on a string.
 Icarus printed "VVP ERROR" and still ran a case and exited with 0, so the run
 looked clean. The test now selects with if and else, and benches/reset.py
 fails on any error or warning in the tool logs.
+
+5.7 Converter with the routed controller
+----------------------------------------
+`signoff sim` runs of conv16 on commit 995b857, with the routed timing of
+5.3 and one corner at a time, gave the figures below.
+
+.. list-table:: conv16 with the routed controller
+   :header-rows: 1
+
+   * - corner
+     - conversion time
+     - error
+     - same at 12.5 MS/s
+     - dec slack
+   * - tt
+     - 39.4 ns
+     - 0.85 LSB
+     - 0.93 LSB
+     - 0.541 ns
+   * - ss_cold
+     - 62.9 ns
+     - 1.13 LSB
+     - 1.90 LSB, 16 of 16 cut
+     - 0.078 ns
+   * - ss_hot
+     - 59.6 ns
+     - 0.72 LSB
+     - 0.85 LSB
+     - 0.353 ns
+   * - ff_cold
+     - 28.0 ns
+     - 1.52 LSB
+     - 1.34 LSB
+     - 0.449 ns
+
+Every locked row of conv16 is met. At ss_cold the conversion ends 2.9 ns
+past the 60 ns that 12.5 MS/s leaves, so each word there is cut with late
+set and its last bit at the trial value (design review, L4). ss_hot ends
+0.4 ns inside the window.

@@ -322,10 +322,11 @@ for the crossing points, except where a row says otherwise.
      - met, 0.26 ns worst hold slack (fast)
    * - L4
      - The routed tree and port buffers lengthen every decision (design
-       notes, 5.4), so ss_cold no longer converts inside the 60 ns that
-       12.5 MS/s leaves, and the word comes from the trial bits.
+       notes, 5.4), so ss_cold converts in 62.9 ns, past the 60 ns that
+       12.5 MS/s leaves, and each word there is cut (design notes, 5.7).
      - medium, the conv_12m5 stretch row
      - None yet. A shallower clock tree or a shorter delay-cell wait would
        buy it back.
      - conv16 at 12.5 MS/s (conv_12m5) at every corner.
-     - open
+     - open: the stretch row still reads 1.90 LSB at ss_cold, with 16 of 16
+       conversions cut
