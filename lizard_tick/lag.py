@@ -22,11 +22,12 @@ class TrackingLag(NamedTuple):
     spread: float            # s, largest less smallest lag
 
 
-def slope_at(time, wave, instants, window=(-1e-9, -0.1e-9), points=11):
-    """Slope of wave at each instant, from a straight line over a window.
+def line_at(time, wave, instants, window=(-1e-9, -0.1e-9), points=11):
+    """Level and slope of wave at each instant, from a straight line over a window.
 
     The window is given relative to each instant. The default ends just
-    before it, because the switches' charge kicks the pins once they open.
+    before it, because the switches' charge kicks the pins once they open,
+    so the level is the one that the pins carry without that kick.
     """
     time, wave = checked_wave(time, wave)
     instants = np.asarray(instants, dtype=float)
@@ -38,11 +39,18 @@ def slope_at(time, wave, instants, window=(-1e-9, -0.1e-9), points=11):
     if (instants + start < time[0]).any() or (instants + stop > time[-1]).any():
         raise MeasurementError("slope window outside the record")
     offsets = np.linspace(start, stop, points)
-    slopes = []
+    levels, slopes = [], []
     for instant in instants:
         values = np.interp(instant + offsets, time, wave)
-        slopes.append(np.polyfit(offsets, values, 1)[0])
-    return np.array(slopes)
+        slope, level = np.polyfit(offsets, values, 1)
+        levels.append(level)
+        slopes.append(slope)
+    return np.array(levels), np.array(slopes)
+
+
+def slope_at(time, wave, instants, window=(-1e-9, -0.1e-9), points=11):
+    """Slope of wave at each instant, from a straight line over a window (see line_at)."""
+    return line_at(time, wave, instants, window, points)[1]
 
 
 def tracking_lag(levels, slopes, held):

@@ -1,0 +1,160 @@
+#!/usr/bin/env python3
+# ============================================================================
+# model.py   behavioural converter at the corner and seed
+# ============================================================================
+import os
+import resource
+import sys
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from lizard_tick import LSB, MeasurementError, sndr_db  # noqa: E402
+from lizard_tick.blocks import CPU_SECONDS, measure_blocks  # noqa: E402
+from lizard_tick.model import convert, ktc_noise, sampled_error  # noqa: E402
+
+# ---------------------------------------------------------------------------
+# Records
+# ---------------------------------------------------------------------------
+SAMPLES   = 4096
+CYCLES    = 2047                 # 4.998 MHz at 10 MS/s
+FS        = 10e6
+AMPLITUDE = 1.6 * 10 ** (-0.5 / 20)           # V differential peak, -0.5 dBFS
+RAMP_HITS = 256                  # conversions a code in the density ramp
+RAMP_SPAN = 1.02                 # of full scale, so both end codes fill
+
+
+def sine(samples=SAMPLES, cycles=CYCLES, fs=FS, amplitude=AMPLITUDE, phase=0.3):
+    angle = 2 * np.pi * cycles * np.arange(samples) / samples + phase
+    return amplitude * np.sin(angle), amplitude * 2 * np.pi * cycles / samples * fs * np.cos(angle)
+
+
+def code_density(codes):
+    """DNL and INL of codes 1 .. 1022 from a uniform ramp, LSB, and the missing codes."""
+    counts = np.bincount(codes, minlength=1024)[1:1023].astype(float)
+    dnl = counts / counts.mean() - 1
+    inl = np.cumsum(dnl)
+    inl -= np.linspace(inl[0], inl[-1], len(inl))
+    return dnl, inl, int((counts == 0).sum())
+
+
+def sndr_of(parameters, rng=None):
+    vd, slope = sine()
+    result = convert(parameters, vd, slope, rng)
+    return sndr_db(result.codes, SAMPLES, CYCLES), result
+
+
+def sampler_hd3_dbc(parameters):
+    """Third harmonic of the sampled error alone on the record's sine, dBc."""
+    vd, _ = sine(phase=0.0)
+    spectrum = np.abs(np.fft.rfft(vd + sampled_error(parameters, vd)))
+    return float(20 * np.log10(spectrum[3 * CYCLES % SAMPLES if 3 * CYCLES % SAMPLES <= SAMPLES // 2
+                                         else SAMPLES - 3 * CYCLES % SAMPLES] / spectrum[CYCLES]))
+
+
+def ramp_codes(parameters, rng):
+    count = 1024 * RAMP_HITS
+    vd = np.linspace(-RAMP_SPAN, RAMP_SPAN, count) * 512 * LSB
+    return convert(parameters, vd, 0.0, rng).codes
+
+
+# ---------------------------------------------------------------------------
+# Error budget
+# ---------------------------------------------------------------------------
+def input_rms_mv(ideal, reference):
+    """rms of the difference of two SNDR figures, as noise at the input, mV."""
+    signal = AMPLITUDE / np.sqrt(2)
+    return 1e3 * signal * np.sqrt(max(10 ** (-reference / 10) - 10 ** (-ideal / 10), 0.0))
+
+
+def budget(parameters, seed):
+    """SNDR with one term on at a time, each held against the ideal converter."""
+    ideal = replace(parameters, weights_p=np.mean([parameters.weights_p, parameters.weights_n], axis=0),
+                    weights_n=np.mean([parameters.weights_p, parameters.weights_n], axis=0),
+                    transfer_errors=np.zeros_like(parameters.transfer_errors), lag=np.zeros(2), offset=0.0,
+                    comparator_noise=0.0, reference_droop=0.0, settle_residue=np.zeros(2), noise=False,
+                    window=1.0)
+    base, _ = sndr_of(ideal)
+    terms = {
+        "mismatch": replace(ideal, weights_p=parameters.weights_p, weights_n=parameters.weights_n),
+        "sampler": replace(ideal, transfer_errors=parameters.transfer_errors, lag=parameters.lag),
+        "comparator_noise": replace(ideal, comparator_noise=parameters.comparator_noise, noise=True),
+        "ktc": replace(ideal, noise=True),
+        "reference": replace(ideal, reference_droop=parameters.reference_droop),
+        "settling": replace(ideal, settle_residue=parameters.settle_residue),
+    }
+    figures = {"sndr_ideal_db": base}
+    for name, term in terms.items():
+        rng = np.random.default_rng(seed) if term.noise else None
+        value, _ = sndr_of(term, rng)
+        figures[f"rms_{name}_mv"] = input_rms_mv(base, value)
+    figures["rms_quantisation_mv"] = 1e3 * LSB / np.sqrt(12)
+    return figures
+
+
+# ---------------------------------------------------------------------------
+# Main
+# ---------------------------------------------------------------------------
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    temperature = float(os.environ["SIGNOFF_TEMP"])
+    sc_corner = int(os.environ["SIGNOFF_SC_CORNER"])
+    seed = int(os.environ.get("SIGNOFF_SEED") or 1)
+
+    parameters, blocks = measure_blocks(folder, vdd, temperature, sc_corner)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    rng = np.random.default_rng(seed)
+
+    sndr, result = sndr_of(parameters, rng)
+    dnl, inl, missing = code_density(ramp_codes(parameters, rng))
+    np.savetxt(folder / "model_codes.txt", result.codes, fmt="%d", header="near-Nyquist record, model")
+    np.savetxt(folder / "model_dnl.txt", np.column_stack([np.arange(1, 1023), dnl, inl]),
+               fmt=["%d", "%.5f", "%.5f"], header="code  DNL (LSB)  INL (LSB), code density")
+
+    print(f"sndr_nyq_db = {sndr:.3f}")
+    print(f"dnl_max_lsb = {np.abs(dnl).max():.4f}")
+    print(f"inl_max_lsb = {np.abs(inl).max():.4f}")
+    print(f"missing_codes = {missing}")
+    print(f"late_conversions = {int(result.late.sum())}")
+    print(f"t_conv_max_ns = {result.times.max() * 1e9:.3f}")
+    for name, value in budget(parameters, seed).items():
+        print(f"{name} = {value:.4f}")
+
+    # block figures behind the parameters
+    sampler, comparator, timing = blocks["sampler"], blocks["comparator"], blocks["timing"]
+    print(f"attenuation = {parameters.attenuation:.5f}")
+    print(f"c_array_pf = {parameters.capacitance * 1e12:.5f}")
+    for level, error in zip(parameters.transfer_levels, parameters.transfer_errors):
+        print(f"sampled_error_{1000 * level:.0f}mv_mv = {error * 1e3:.4f}")
+    print(f"hd3_sampler_dbc = {sampler_hd3_dbc(parameters):.2f}")
+    print(f"lag_zero_ns = {parameters.lag[0] * 1e9:.4f}")
+    print(f"lag_full_ns = {(parameters.lag[0] + parameters.lag[1] * 1.5 ** 2) * 1e9:.4f}")
+    print(f"offset_mv = {parameters.offset * 1e3:.3f}")
+    print(f"vn_estimate_mv = {parameters.comparator_noise * 1e3:.4f}")
+    print(f"ktc_mv = {ktc_noise(parameters) * 1e3:.4f}")
+    print(f"t_int_ps = {comparator['integration_time'] * 1e12:.1f}")
+    print(f"decide_1mv_ns = {parameters.decide_offset * 1e9:.4f}")
+    print(f"decide_tau_ps = {parameters.decide_slope * 1e12:.2f}")
+    print(f"t_first_ns = {timing['t_first'] * 1e9:.4f}")
+    print(f"t_wait_ns = {timing['t_wait'] * 1e9:.4f}")
+    print(f"t_chain_ns = {timing['t_chain'] * 1e9:.4f}")
+    print(f"loop_delay_ns = {parameters.loop_delay * 1e9:.4f}")
+    print(f"droop_lsb = {parameters.reference_droop * 512:.4f}")
+    print(f"settle_first_lsb = {parameters.settle_residue[0] * 512:.5f}")
+    print(f"settle_step_lsb = {parameters.settle_residue[1] * 128:.5f}")
+    for name, seconds in CPU_SECONDS.items():
+        print(f"cpu_{name}_s = {seconds:.2f}")
+    print(f"cpu_blocks_s = {cpu.ru_utime + cpu.ru_stime:.2f}")
+    del sampler
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasurementError, KeyError, ValueError) as failure:
+        raise SystemExit(f"model: {failure}")
