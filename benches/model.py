@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 
 from lizard_tick import LSB, MeasurementError, sndr_db  # noqa: E402
 from lizard_tick.blocks import CPU_SECONDS, measure_blocks  # noqa: E402
-from lizard_tick.model import convert, ktc_noise, sampled_error  # noqa: E402
+from lizard_tick.model import convert, ktc_noise, sampled, sampled_error  # noqa: E402
 
 # ---------------------------------------------------------------------------
 # Records
@@ -26,6 +26,7 @@ FS        = 10e6
 AMPLITUDE = 1.6 * 10 ** (-0.5 / 20)           # V differential peak, -0.5 dBFS
 RAMP_HITS = 256                  # conversions a code in the density ramp
 RAMP_SPAN = 1.02                 # of full scale, so both end codes fill
+BUDGET_HITS = 64                 # conversions a code in each noiseless budget ramp
 
 
 def sine(samples=SAMPLES, cycles=CYCLES, fs=FS, amplitude=AMPLITUDE, phase=0.3):
@@ -65,34 +66,53 @@ def ramp_codes(parameters, rng):
 # ---------------------------------------------------------------------------
 # Error budget
 # ---------------------------------------------------------------------------
-def input_rms_mv(ideal, reference):
-    """rms of the difference of two SNDR figures, as noise at the input, mV."""
-    signal = AMPLITUDE / np.sqrt(2)
-    return 1e3 * signal * np.sqrt(max(10 ** (-reference / 10) - 10 ** (-ideal / 10), 0.0))
+def ramp_inl(parameters):
+    """INL by code density on a noiseless ramp of BUDGET_HITS a code, LSB."""
+    vd = np.linspace(-RAMP_SPAN, RAMP_SPAN, 1024 * BUDGET_HITS) * 512 * LSB
+    return code_density(convert(parameters, vd, 0.0).codes)[1]
 
 
-def budget(parameters, seed):
-    """SNDR with one term on at a time, each held against the ideal converter."""
-    ideal = replace(parameters, weights_p=np.mean([parameters.weights_p, parameters.weights_n], axis=0),
-                    weights_n=np.mean([parameters.weights_p, parameters.weights_n], axis=0),
+def static_rms_mv(parameters, ideal_inl, codes):
+    """rms of the INL that one static term adds to the ideal ramp's, over a record's codes, mV."""
+    inner = np.clip(codes, 1, 1022) - 1
+    added = ramp_inl(parameters) - ideal_inl
+    return 1e3 * LSB * float(np.sqrt(np.mean(added[inner] ** 2)))
+
+
+def sampler_rms_mv(parameters):
+    """rms of the sampled error on the record's sine, less its offset, gain and phase, mV."""
+    vd, slope = sine()
+    error = sampled(replace(parameters, noise=False), vd, slope) - vd
+    basis = np.column_stack([np.ones_like(vd), vd, slope])
+    left = error - basis @ np.linalg.lstsq(basis, error, rcond=None)[0]
+    return 1e3 * float(np.sqrt(np.mean(left ** 2)))
+
+
+def budget(parameters):
+    """Each term's rms referred to the input, and the SNDR with every term off."""
+    mean = np.mean([parameters.weights_p, parameters.weights_n], axis=0)
+    ideal = replace(parameters, weights_p=mean, weights_n=mean,
                     transfer_errors=np.zeros_like(parameters.transfer_errors), lag=np.zeros(2), offset=0.0,
                     comparator_noise=0.0, reference_droop=0.0, settle_residue=np.zeros(2), noise=False,
                     window=1.0)
-    base, _ = sndr_of(ideal)
-    terms = {
-        "mismatch": replace(ideal, weights_p=parameters.weights_p, weights_n=parameters.weights_n),
-        "sampler": replace(ideal, transfer_errors=parameters.transfer_errors, lag=parameters.lag),
-        "comparator_noise": replace(ideal, comparator_noise=parameters.comparator_noise, noise=True),
-        "ktc": replace(ideal, noise=True),
-        "reference": replace(ideal, reference_droop=parameters.reference_droop),
-        "settling": replace(ideal, settle_residue=parameters.settle_residue),
+    sndr, result = sndr_of(ideal)
+    floor = ramp_inl(ideal)
+    figures = {
+        "rms_quantisation_mv": 1e3 * LSB / np.sqrt(12),
+        "rms_ktc_mv": 1e3 * ktc_noise(parameters),
+        "rms_comparator_noise_mv": 1e3 * parameters.comparator_noise / parameters.attenuation,
+        "rms_sampler_mv": sampler_rms_mv(parameters),
+        "rms_mismatch_mv": static_rms_mv(replace(ideal, weights_p=parameters.weights_p,
+                                                 weights_n=parameters.weights_n), floor, result.codes),
+        "rms_reference_mv": static_rms_mv(replace(ideal, reference_droop=parameters.reference_droop),
+                                          floor, result.codes),
+        "rms_settling_mv": static_rms_mv(replace(ideal, settle_residue=parameters.settle_residue),
+                                         floor, result.codes),
     }
-    figures = {"sndr_ideal_db": base}
-    for name, term in terms.items():
-        rng = np.random.default_rng(seed) if term.noise else None
-        value, _ = sndr_of(term, rng)
-        figures[f"rms_{name}_mv"] = input_rms_mv(base, value)
-    figures["rms_quantisation_mv"] = 1e3 * LSB / np.sqrt(12)
+    total = np.sqrt(sum(value ** 2 for value in figures.values()))
+    figures["rms_total_mv"] = total
+    figures["sndr_budget_db"] = 20 * np.log10(AMPLITUDE / np.sqrt(2) / (total * 1e-3))
+    figures["sndr_ideal_db"] = sndr
     return figures
 
 
@@ -122,7 +142,7 @@ def main():
     print(f"missing_codes = {missing}")
     print(f"late_conversions = {int(result.late.sum())}")
     print(f"t_conv_max_ns = {result.times.max() * 1e9:.3f}")
-    for name, value in budget(parameters, seed).items():
+    for name, value in budget(parameters).items():
         print(f"{name} = {value:.4f}")
 
     # block figures behind the parameters

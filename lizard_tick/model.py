@@ -191,10 +191,12 @@ def convert(parameters, vd, slope=0.0, rng=None):
     held = sampled(parameters, vd, slope, rng) / LSB
     a = parameters.attenuation
 
+    # charge at VREF on each side, as a share of its own array
+    share_p = parameters.weights_p / parameters.weights_p.sum()
+    share_n = parameters.weights_n / parameters.weights_n.sum()
     count = len(vd)
-    high_p = np.zeros((count, BITS), dtype=bool)
-    high_n = np.zeros((count, BITS), dtype=bool)
-    high_p[:, 0] = high_n[:, 0] = True
+    high_p = np.full(count, share_p[0])
+    high_n = np.full(count, share_n[0])
     codes = np.zeros(count, dtype=int)
     residues = np.zeros((count, DECISIONS))
     elapsed = np.full(count, parameters.start_delay)
@@ -202,7 +204,7 @@ def convert(parameters, vd, slope=0.0, rng=None):
     previous = held.copy()
 
     for decision in range(1, DECISIONS + 1):
-        level = threshold(parameters.weights_p, parameters.weights_n, high_p, high_n)
+        level = UNITS * (high_p - high_n)
         droop = parameters.reference_droop * 2.0 ** (1 - decision)
         residue = parameters.settle_residue[0 if decision == 1 else 1]
         effective = level * (1 - droop) - residue * (level - previous)
@@ -219,16 +221,15 @@ def convert(parameters, vd, slope=0.0, rng=None):
         decided[cut] = decision - 1
         elapsed = elapsed + parameters.loop_delay
 
+        # switching: the losing side keeps its trial, the other clears it
         codes |= bit.astype(int) << (BITS - decision)
         previous = level
         if decision <= 8:
-            rows = np.arange(count)
-            high_n[rows[bit], decision - 1] = False
-            high_p[rows[~bit], decision - 1] = False
-            high_p[:, decision] = high_n[:, decision] = True
+            high_n = high_n - bit * share_n[decision - 1] + share_n[decision]
+            high_p = high_p - ~bit * share_p[decision - 1] + share_p[decision]
         elif decision == 9:
-            high_p[bit, 9] = True
-            high_n[~bit, 9] = True
+            high_p = high_p + bit * share_p[9]
+            high_n = high_n + ~bit * share_n[9]
 
     late = decided < DECISIONS
     for index in np.flatnonzero(late):
