@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 
 from lizard_tick import LSB, MeasurementError, sndr_db  # noqa: E402
 from lizard_tick.blocks import CPU_SECONDS, measure_blocks  # noqa: E402
-from lizard_tick.model import convert, ktc_noise, sampled, sampled_error  # noqa: E402
+from lizard_tick.model import code_density, convert, ktc_noise, sampled, sampled_error  # noqa: E402
 
 # ---------------------------------------------------------------------------
 # Records
@@ -32,15 +32,6 @@ BUDGET_HITS = 64                 # conversions a code in each noiseless budget r
 def sine(samples=SAMPLES, cycles=CYCLES, fs=FS, amplitude=AMPLITUDE, phase=0.3):
     angle = 2 * np.pi * cycles * np.arange(samples) / samples + phase
     return amplitude * np.sin(angle), amplitude * 2 * np.pi * cycles / samples * fs * np.cos(angle)
-
-
-def code_density(codes):
-    """DNL and INL of codes 1 .. 1022 from a uniform ramp, LSB, and the missing codes."""
-    counts = np.bincount(codes, minlength=1024)[1:1023].astype(float)
-    dnl = counts / counts.mean() - 1
-    inl = np.cumsum(dnl)
-    inl -= np.linspace(inl[0], inl[-1], len(inl))
-    return dnl, inl, int((counts == 0).sum())
 
 
 def sndr_of(parameters, rng=None):

@@ -22,8 +22,11 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from lizard_tick import (average_power, conversion_times, crossings, missing_bits,  # noqa: E402
+from lizard_tick import (MeasurementError, average_power, conversion_times, crossings, missing_bits,  # noqa: E402
                          read_codes, read_wrdata, sndr_db, value_at)
+from lizard_tick.blocks import measure_blocks  # noqa: E402
+from lizard_tick.lag import line_at  # noqa: E402
+from lizard_tick.model import convert  # noqa: E402
 from lizard_tick.plots import plot_spectrum  # noqa: E402
 
 # ---------------------------------------------------------------------------
@@ -137,6 +140,9 @@ def measure(record, vdd):
     instants = crossings(time, record["v(xadc.xsamp.top_on)"], vdd / 2, "falling")
     vd = value_at(time, record["v(vinp)"], instants) - value_at(time, record["v(vinn)"], instants)
 
+    # the same instants as the model takes them: the pins before the switches kick them
+    level, slope = line_at(time, record["v(vinp)"] - record["v(vinn)"], instants)
+
     # power over the eight periods after the warm-up, at the pins
     start, stop = rises[0], rises[0] + CHUNK * PERIOD
     rail = record["v(vss)"]
@@ -147,7 +153,8 @@ def measure(record, vdd):
     # shield from the switching current; printed to show how far that reading is off
     p_source = sum(average_power(time, -record[f"i(v.xp{name}.vsrc)"], volts, start, stop, PERIOD)
                    for name, volts in (("vdd", vdd), ("vref", float(os.environ["SIGNOFF_VREF"]))))
-    return dict(codes=codes[1:], times=conversion.times[1:], vd=vd[1:], p_vdd=p_vdd, p_vref=p_vref,
+    return dict(codes=codes[1:], times=conversion.times[1:], vd=vd[1:], level=level[1:], slope=slope[1:],
+                p_vdd=p_vdd, p_vref=p_vref,
                 p_source=p_source, window=(start, stop))
 
 
@@ -189,8 +196,12 @@ def main():
     codes = np.concatenate([result["codes"] for result in results])
     vd = np.concatenate([result["vd"] for result in results])
     times = np.concatenate([result["times"] for result in results])
-    np.savetxt(folder / "sine64_codes.txt", np.column_stack([codes, vd]), fmt=["%d", "%.6e"],
-               header="code  vinp-vinn at the sampling instant (V)")
+    level = np.concatenate([result["level"] for result in results])
+    slope = np.concatenate([result["slope"] for result in results])
+    np.savetxt(folder / "sine64_codes.txt", np.column_stack([codes, vd, level, slope]),
+               fmt=["%d", "%.6e", "%.6e", "%.6e"],
+               header="code  vinp-vinn at the sampling instant (V)  the same before the switch kick (V)  "
+                      "its slope (V/s)")
     plot_spectrum(folder / "sine64_spectrum.png", codes, SAMPLES, CYCLES, FS,
                   title="lizard-tick, 64 samples, transistors, " + os.environ.get("SIGNOFF_CORNER", ""))
 
@@ -208,9 +219,25 @@ def main():
         raise SystemExit(f"logic power failed: {(logic.stdout + logic.stderr).strip()[-400:]}")
     p_logic = float(found.group(1))
 
+    # the model on the same instants, noise terms off, from its own block runs
+    model_folder = folder / "model"
+    model_folder.mkdir(exist_ok=True)
+    try:
+        parameters, _ = measure_blocks(model_folder, vdd, float(os.environ["SIGNOFF_TEMP"]),
+                                       int(os.environ.get("SIGNOFF_SC_CORNER", "0")), PERIOD, TRACK)
+    except MeasurementError as failure:
+        raise SystemExit(f"model blocks failed: {failure}")
+    parameters.noise = False
+    model_codes = convert(parameters, level, slope).codes
+    np.savetxt(folder / "sine64_model_codes.txt", model_codes, fmt="%d", header="model code, noise terms off")
+    sndr = sndr_db(codes, SAMPLES, CYCLES)
+    sndr_model = sndr_db(model_codes, SAMPLES, CYCLES)
+
     p_vdd = np.mean([result["p_vdd"] for result in results]) * 1e3
     p_vref = np.mean([result["p_vref"] for result in results]) * 1e3
-    print(f"sndr_db = {sndr_db(codes, SAMPLES, CYCLES):.3f}")
+    print(f"sndr_db = {sndr:.3f}")
+    print(f"sndr_model_db = {sndr_model:.3f}")
+    print(f"sndr_delta_db = {abs(sndr_model - sndr):.3f}")
     print(f"missing_bits = {missing_bits(codes)}")
     print(f"p_vdd_mw = {p_vdd:.4f}")
     print(f"p_vref_mw = {p_vref:.4f}")

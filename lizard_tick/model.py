@@ -235,3 +235,24 @@ def convert(parameters, vd, slope=0.0, rng=None):
     for index in np.flatnonzero(late):
         codes[index] = trial_code(codes[index], decided[index])
     return Conversions(codes=codes, late=late, times=registered, residues=residues)
+
+
+# ---------------------------------------------------------------------------
+# Code density
+# ---------------------------------------------------------------------------
+def code_density(codes):
+    """DNL and INL of codes 1 .. 1022 from a uniform ramp, LSB, and the missing codes.
+
+    The end codes collect the overrange and are left out. INL is taken
+    against the line through its own ends.
+    """
+    codes = np.asarray(codes)
+    if codes.ndim != 1 or len(codes) < 1024 * 8:
+        raise MeasurementError("code density needs a ramp of at least 8 conversions a code")
+    if (codes < 0).any() or (codes > CODE_MAX).any():
+        raise MeasurementError(f"code outside 0 .. {CODE_MAX}")
+    counts = np.bincount(codes, minlength=CODE_MAX + 1)[1:CODE_MAX].astype(float)
+    dnl = counts / counts.mean() - 1
+    inl = np.cumsum(dnl)
+    inl -= np.linspace(inl[0], inl[-1], len(inl))
+    return dnl, inl, int((counts == 0).sum())
