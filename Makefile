@@ -17,7 +17,7 @@ CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 # set, else python3 with the packages of requirements.txt
 KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
-.PHONY: all setup test sine64 crossings cdac layout layout-png clean
+.PHONY: all setup test sine64 model-plots crossings cdac layout layout-png clean
 
 all: rtl cdac layout
 
@@ -92,6 +92,19 @@ sine64: all
 	test -f $(SINE64_RUN)/sine64_spectrum.png || { echo "sine64: no spectrum was made"; exit 1; }
 	cp $(SINE64_RUN)/sine64_spectrum.png doc/sine64_spectrum.png
 	@echo "sine64: spectrum in doc/sine64_spectrum.png"
+
+# ---------------------------------------------------------------------------
+# Model plots: the near-Nyquist spectrum and code-density DNL and INL of the
+# model bench at its worst corner, mismatch sample 1
+# ---------------------------------------------------------------------------
+MODEL_CORNER ?= ss_cold
+MODEL_RUN    := build/model-plots/spec/model/$(MODEL_CORNER)_sample_1
+
+model-plots: all
+	@rm -rf build/model-plots
+	$(SIGNOFF) sim $(CONFIG) model --corner $(MODEL_CORNER) --samples 2 --out build/model-plots
+	$(PYTHON) benches/model_plots.py $(MODEL_RUN) "$(MODEL_CORNER), mismatch sample 1" doc
+	@echo "model-plots: doc/model_spectrum.png and doc/model_dnl_inl.png from $(MODEL_RUN)"
 
 # ---------------------------------------------------------------------------
 # Crossing points, outside CI: every bench once at each point, into

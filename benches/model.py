@@ -84,7 +84,7 @@ def budget(parameters):
     mean = np.mean([parameters.weights_p, parameters.weights_n], axis=0)
     ideal = replace(parameters, weights_p=mean, weights_n=mean,
                     transfer_errors=np.zeros_like(parameters.transfer_errors), lag=np.zeros(2), offset=0.0,
-                    comparator_noise=0.0, reference_droop=0.0, settle_residue=np.zeros(2), noise=False,
+                    comparator_noise=0.0, reference_droop=0.0, settle_residue=0.0, noise=False,
                     window=1.0)
     sndr, result = sndr_of(ideal)
     floor = ramp_inl(ideal)
@@ -156,8 +156,7 @@ def main():
     print(f"t_chain_ns = {timing['t_chain'] * 1e9:.4f}")
     print(f"loop_delay_ns = {parameters.loop_delay * 1e9:.4f}")
     print(f"droop_lsb = {parameters.reference_droop * 512:.4f}")
-    print(f"settle_first_lsb = {parameters.settle_residue[0] * 512:.5f}")
-    print(f"settle_step_lsb = {parameters.settle_residue[1] * 128:.5f}")
+    print(f"settle_c8_step_lsb = {parameters.settle_residue * 128:.5f}")
     for name, seconds in CPU_SECONDS.items():
         print(f"cpu_{name}_s = {seconds:.2f}")
     print(f"cpu_blocks_s = {cpu.ru_utime + cpu.ru_stime:.2f}")

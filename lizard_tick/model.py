@@ -73,7 +73,7 @@ class Parameters:
     offset: float                         # V, comparator offset at its own inputs
     comparator_noise: float               # V rms at its own inputs, a .noise estimate
     reference_droop: float                # fraction of VREF lost at the first decision
-    settle_residue: np.ndarray            # fraction of a plate step left at decisions 1 and 2 .. 10
+    settle_residue: float                 # fraction of the last DAC step left at decisions 2 .. 10
     decide_offset: float                  # s, clkc to valid at 1 mV
     decide_slope: float                   # s per neper of overdrive below 1 mV
     start_delay: float                    # s, sampling instant to the first clkc
@@ -102,9 +102,9 @@ class Parameters:
                 or (levels <= 0).any() or (np.diff(levels) <= 0).any():
             raise MeasurementError("model parameters transfer_levels, transfer_errors: "
                                    "two or more rising positive levels, one error each")
-        if np.shape(self.lag) != (2,) or np.shape(self.settle_residue) != (2,):
-            raise MeasurementError("model parameters lag or settle_residue: wrong length")
-        for name in ("comparator_noise", "reference_droop", "decide_slope", "window"):
+        if np.shape(self.lag) != (2,):
+            raise MeasurementError("model parameter lag: two values expected")
+        for name in ("comparator_noise", "reference_droop", "settle_residue", "decide_slope", "window"):
             if getattr(self, name) < 0:
                 raise MeasurementError(f"model parameter {name}: negative")
 
@@ -119,7 +119,7 @@ def ideal_parameters(noise=False):
     return Parameters(weights_p=WEIGHTS * unit, weights_n=WEIGHTS * unit, attenuation=1.0,
                       temperature=27.0, transfer_levels=np.array([0.5, 1.6]),
                       transfer_errors=np.zeros(2), lag=np.zeros(2),
-                      offset=0.0, comparator_noise=0.0, reference_droop=0.0, settle_residue=np.zeros(2),
+                      offset=0.0, comparator_noise=0.0, reference_droop=0.0, settle_residue=0.0,
                       decide_offset=0.3e-9, decide_slope=0.0, start_delay=4e-9, loop_delay=3e-9,
                       last_delay=1e-9, window=75e-9, noise=noise)
 
@@ -181,8 +181,8 @@ def convert(parameters, vd, slope=0.0, rng=None):
         x = a (v_s - LSB t_k (1 - d_k) - LSB r_k) - V_os - n_k
     with t_k the threshold of the present DAC state from the measured
     weights, d_k the reference droop (d_1 measured, halving with each
-    smaller step), r_k the settling residue of the last step and n_k the
-    comparator noise. dec = 1 when x > 0.
+    smaller step), r_k = rho (t_k - t_(k-1)) the part of the last step that
+    has not settled, and n_k the comparator noise. dec = 1 when x >= 0.
     """
     vd = np.atleast_1d(np.asarray(vd, dtype=float))
     slope = np.broadcast_to(np.asarray(slope, dtype=float), vd.shape)
@@ -206,7 +206,9 @@ def convert(parameters, vd, slope=0.0, rng=None):
     for decision in range(1, DECISIONS + 1):
         level = UNITS * (high_p - high_n)
         droop = parameters.reference_droop * 2.0 ** (1 - decision)
-        residue = parameters.settle_residue[0 if decision == 1 else 1]
+        # the reset step before decision 1 only scales the input, since that
+        # threshold is zero, so its residue is left out
+        residue = parameters.settle_residue if decision > 1 else 0.0
         effective = level * (1 - droop) - residue * (level - previous)
         x = a * LSB * (held - effective) - parameters.offset
         if parameters.noise:

@@ -36,3 +36,28 @@ def plot_spectrum(path, record, samples, cycles, fs_hz, full_scale=1024, title=N
     figure.tight_layout()
     figure.savefig(path, format="png")
     return path
+
+
+def plot_dnl_inl(path, dnl, inl, title=None):
+    """Save DNL and INL against code, LSB, as a two-panel PNG."""
+    path = Path(path)
+    codes = np.arange(1, len(dnl) + 1)
+    figure = Figure(figsize=(6.4, 4.2), dpi=100)
+    upper, lower = figure.subplots(2, 1, sharex=True)
+    upper.plot(codes, dnl, color="tab:blue", linewidth=0.6)
+    upper.set_ylabel("DNL (LSB)")
+    upper.text(0.98, 0.92, f"max |DNL| {np.abs(dnl).max():.3f} LSB", transform=upper.transAxes,
+               ha="right", va="top")
+    lower.plot(codes, inl, color="tab:red", linewidth=0.8)
+    lower.set_ylabel("INL (LSB)")
+    lower.set_xlabel("Code")
+    lower.text(0.98, 0.92, f"max |INL| {np.abs(inl).max():.3f} LSB", transform=lower.transAxes,
+               ha="right", va="top")
+    for axes in (upper, lower):
+        axes.grid(True, alpha=0.3)
+        axes.set_xlim(0, 1023)
+    if title:
+        upper.set_title(title)
+    figure.tight_layout()
+    figure.savefig(path, format="png")
+    return path
