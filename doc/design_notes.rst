@@ -483,3 +483,132 @@ residuals after the fit are the largest of the record at every corner
 (-0.36 and +0.74 LSB at tt, -1.53 and +1.28 LSB at ff_cold), which points to
 a fixed transfer error near those codes rather than to timing. Its cause is
 not traced yet; the model's terms are to split it.
+
+4. Model
+========
+
+The behavioural model (lizard_tick/model.py) takes every parameter from
+three short decks that the model bench types and runs at its own corner and
+seed (lizard_tick/blocks.py). The table below gives each parameter, the deck
+that sets it and its figure at tt for seed 1 (`signoff sim` of the model
+bench on commit 94c81e2, schematic sampler, array and drivers, extracted
+core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - block simulation
+     - tt, seed 1
+   * - bit weights, both arrays
+     - sampler deck, AC at 1 MHz through a meter on each array group
+     - 1.3545 pF a side
+   * - top-plate attenuation a
+     - the same AC point, top plates floating in hold
+     - 0.8553
+   * - sampled error E(v), odd
+     - sampler deck, a held input at 0.25 V and ramp pairs at +-0.5 and +-1.5 V
+     - 1.15, 2.99 and 2.42 mV
+   * - tracking lag l0 + l2 v^2
+     - the same ramp pairs, 50 mV/ns
+     - 0.108 ns at 0 V, 0.083 ns at 1.5 V
+   * - reference droop at the first decision
+     - sampler deck, VREF at the first clkc against VREF settled
+     - 0.13 LSB of the full scale (0.026 %)
+   * - settling residue of a DAC step
+     - sampler deck, the C9 plate after its control edge, read at the wait
+     - 0.008 LSB of a C8 step
+   * - comparator offset
+     - comparator deck, eight transients of a bisection (0.8 mV)
+     - 10.2 mV
+   * - comparator noise, an estimate
+     - comparator deck, .noise at the integration point up to 1/(2 t_int)
+     - 0.334 mV (t_int 176 ps)
+   * - decision time t0 + tau ln(1 mV/x)
+     - the bisection's clkc to valid times
+     - 0.393 ns, 24 ps
+   * - first clkc, wait after a step, valid to controller clock
+     - timing deck, delay cell and the kit clock chain
+     - 1.52, 1.53 and 0.90 ns
+   * - controller clock to DAC and to the word
+     - build/rtl/lt_sar_timing.sp at the corner's Liberty
+     - 0.56 and 1.43 ns
+   * - kT/C of both sides
+     - sqrt(2 kT / C_array) at the corner temperature
+     - 0.078 mV
+
+4.1 Sampler distortion traced to the top-switch kick
+----------------------------------------------------
+The 64-sample record of design note 1.16 carries its third harmonic in the
+pin voltages themselves. Read where the top-switch gate crosses mid-rail, the
+differential pin voltage of that record (the run of commit cf6462c) has an
+SNDR of 57.7 dB and a third harmonic of -58.1 dBc before any quantisation.
+The sampler deck shows why. Around that instant the top switches' gate charge
+swings the pins by -4 to +9 mV within 50 ps, by an amount that depends on the
+input level, and the charge held on the array keeps part of it. Against the
+pins before the kick the held input is off by an odd error that rises to
+3 mV at 0.5 V and falls to 2.4 mV at full scale at tt, which alone gives a
+third harmonic of -62.5 dBc on a near-full-scale sine. The input gates'
+conductance differs between the two inputs, so the common kick divides
+unequally. The lag varies by 0.025 ns over the range and is not the cause.
+
+The model therefore takes its input as the pins carry it before the kick: a
+straight line over the 1 ns up to 0.1 ns before the instant, as the lag bench
+takes its slope. sine64 now saves that level and its slope beside the kicked
+reading. On the record of commit cf6462c, with parameters from the bench's
+blocks at tt without mismatch, the model with its noise terms off gives
+58.34 dB against 57.55 dB for the transistors (0.79 dB apart). Without the
+sampled error it gives 61.51 dB, and fed with the kicked pin readings
+52.18 dB, so the kicked reading counts the kick twice. A first attempt fitted
+E(v) as c1 v + c3 v^3 through 0.75 and 1.5 V and gave -66.8 dBc, because the
+error saturates below 0.5 V; the table through 0.25 V follows it.
+
+4.2 SNDR at ss_cold below the limit
+-----------------------------------
+The same term grows at ss_cold, where the input gates are weakest: 4.1 mV at
+0.25 V, 3.4 mV at 0.5 V and 2.1 mV at 1.5 V, a third harmonic of -59.2 dBc
+and 1.64 mV rms. The model bench gives 54.9 and 53.1 dB at ss_cold for seeds
+1 and 2, against 57.6 to 58.1 dB at tt. The row stays listed with this first
+attempt recorded. Stronger dummies for the top-switch charge, or input gates
+whose conductance matches over the range, would cut the kick; neither was
+tried yet.
+
+4.3 Delay-cell wait short at ss_cold, seed 2
+--------------------------------------------
+The timing deck at ss_cold with seed 2 reads a wait of 0.76 ns from step to
+clkc, where seed 1 reads 2.47 ns and core_wait gives 2.34 ns without
+mismatch. clkc falls after valid and rises again 0.76 ns after step, so the
+starved stage was timed from valid falling and not from the replica. The C9
+plate then has 2.6 LSB of a C8 step left at the next decision, and the model
+gives a DNL of 5.4 LSB with 25 missing codes. The mismatch of the replica's
+level detectors is suspected. The cause is not traced and the row stays
+listed.
+
+4.4 Block decks over their CPU budget
+-------------------------------------
+The first sampler deck held seven levels and three ramps and cost 9.9 s of
+CPU on its own with KLU on one thread, about 4 ms a time point with some 400
+kit MOS. A time step
+limit of 0.5 ns instead of 0.1 ns cut little, because the points sit on the
+edges. Five events, with the error and the lag taken from pairs at -v and +v
+on the symmetry of the differential input, and bit controls written as PWL
+sources (the bits move only while the drivers are disabled), brought it to
+4 to 6.6 s. The three decks then cost 6.9 s at tt on an idle share of the
+machine and 10.6 s with three other benches running beside them.
+
+4.5 Held read inside the reset sequence
+---------------------------------------
+In the first sampler deck the held top plates were read 3 ns after the
+instant, which fell after SAMPLE had started to rise, and with 2.2 ns of
+tracking the plates came back from the rails only to within 1 to 2 mV. At
+ss_cold the drivers had 1.8 ns to settle, about seven time constants. Each
+event now tracks for 3.5 ns and is read 3.5 ns after the instant, well
+before SAMPLE rises.
+
+4.6 Failed measure in the offset search
+---------------------------------------
+At ss_cold valid did not rise within the 1.5 ns transient of a bisection step
+near the offset, and the failed measure voided the comparator deck. The
+transients now run 2.5 ns and the valid edge is read from the vector itself,
+so a decision that never came reads about 1 us and is left out of the
+decision-time fit.

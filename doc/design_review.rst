@@ -6,7 +6,8 @@ The plan was reviewed before any circuit was drawn, by reading it against the
 specification (faults F1 to F7), and a second reading added two more cases
 (R1, R2). A review of the first cut's results added R3 to R10, the crossing
 points added R11 and R12, and the extracted-core record R13. Bring-up of the
-transistor-level converter found four more (S1 to S4). The table below
+transistor-level converter found four more (S1 to S4), and the behavioural
+model M1 to M3. The table below
 gives each finding with its failing case, its severity, the fix or the
 reason for none, the test or run that covers it and its state. Figures are
 from the runs named in the README's results table, or from doc/crossings.rst
@@ -257,8 +258,12 @@ for the crossing points, except where a row says otherwise.
      - medium, margin on the SNDR row
      - None yet. The cause is suspected in the top-plate junctions that the
        fix added, and is not traced (design notes, 1.16).
-     - sine64 (sndr_tt); the model's split of the error terms comes next.
-     - open: met with 2.6 dB to spare
+     - sine64 (sndr_tt); the model bench prints the sampler's share
+       (rms_sampler_mv, hd3_sampler_dbc) at every corner.
+     - traced (design notes, 4.1): the top switches' gate charge kicks the
+       pins at the sampling instant by a level-dependent amount, and the
+       held charge keeps an odd error of up to 3 mV at tt (-62.5 dBc); the
+       row is met with 2.6 dB to spare, ss_cold is M1
    * - S1
      - The decaps were wired with the rail on the drain, so the chip had
        0.18 pF where 1 nF was meant, and F1's droop returned.
@@ -293,3 +298,33 @@ for the crossing points, except where a row says otherwise.
        corners (design notes, 2.10).
      - mismatch in CI at all four corners with 8 seeds; the crossing points.
      - fixed (25.6 mV and 0.249 LSB at worst, ff_cold)
+   * - M1
+     - The model bench at ss_cold gives 54.9 and 53.1 dB near Nyquist
+       (seeds 1 and 2) against the 56 dB limit. The sampled error of the
+       top-switch kick is 4.1 mV at 0.25 V and 1.64 mV rms there (-59.2 dBc).
+     - high, the SNDR row at ss_cold
+     - None yet. Stronger dummies or input gates whose conductance matches
+       over the range would cut the kick (design notes, 4.2).
+     - model at every corner with eight seeds (model_sndr_nyquist).
+     - open, listed in signoff/pending with one attempt recorded
+   * - M2
+     - At ss_cold with seed 2 the delay cell waits 0.76 ns after a step
+       where seed 1 waits 2.47 ns, so the C9 plate has 2.6 LSB left at the
+       next decision and the model reads a DNL of 5.4 LSB with 25 missing
+       codes.
+     - high, the DNL row at ss_cold
+     - None yet. The starved stage was timed from valid falling; mismatch
+       in the replica's level detectors is suspected (design notes, 4.3).
+     - model at every corner with eight seeds (model_dnl); the timing deck
+       prints t_wait_ns.
+     - open, listed in signoff/pending
+   * - M3
+     - The model bench's block decks cost 6.9 s of CPU at tt on an idle
+       share of the machine and 10.6 s beside three other benches, against
+       about 6 s aimed at, so its 32 runs and the fault's 32 add about 4 to
+       6 CPU-minutes to CI.
+     - medium, CI time
+     - Five sampler events from symmetric pairs, no bit buffers, a six-step
+       offset search (design notes, 4.4).
+     - model prints cpu_blocks_s and the CPU of each deck.
+     - open
