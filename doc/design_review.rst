@@ -321,8 +321,8 @@ for the crossing points, except where a row says otherwise.
    * - M3
      - The model bench's block decks cost 6.9 s of CPU at tt on an idle
        share of the machine and 10.6 s beside three other benches, against
-       about 6 s aimed at, so its 32 runs and the fault's 32 add about 4 to
-       6 CPU-minutes to CI.
+       about 6 s aimed at, so its 32 runs and the fault's 32 add about 8 to
+       12 CPU-minutes to CI, which already takes 121 to 139 of its 150.
      - medium, CI time
      - Five sampler events from symmetric pairs, no bit buffers, a six-step
        offset search (design notes, 4.4).
