@@ -97,12 +97,16 @@ sine64: all
 # Model plots: the near-Nyquist spectrum and code-density DNL and INL of the
 # model bench at its worst corner, mismatch sample 1
 # ---------------------------------------------------------------------------
+# signoff sim exits non-zero when a row is missed; the plots are made from
+# the run's files whatever the rows say, and the target fails only when the
+# files are missing.
 MODEL_CORNER ?= ss_cold
 MODEL_RUN    := build/model-plots/spec/model/$(MODEL_CORNER)_sample_1
 
 model-plots: all
 	@rm -rf build/model-plots
-	$(SIGNOFF) sim $(CONFIG) model --corner $(MODEL_CORNER) --samples 2 --out build/model-plots
+	@$(SIGNOFF) sim $(CONFIG) model --corner $(MODEL_CORNER) --samples 2 --out build/model-plots; \
+	echo "signoff sim exit status $$?"
 	$(PYTHON) benches/model_plots.py $(MODEL_RUN) "$(MODEL_CORNER), mismatch sample 1" doc
 	@echo "model-plots: doc/model_spectrum.png and doc/model_dnl_inl.png from $(MODEL_RUN)"
 
