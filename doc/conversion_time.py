@@ -7,13 +7,14 @@ import sys
 from matplotlib.figure import Figure
 
 # Worst of 16 conversions (conv16 t_conv_max_ns) at 10 MS/s. The corners are
-# from the CI run of 5502026 as the README gives them, the crossing points
-# from the run of 8d485cf in doc/crossings.rst.
+# from the signoff sim runs of conv16 on commit 995b857 with the routed
+# controller (design notes 5.7), the crossing points from the run of 8d485cf
+# in doc/crossings.rst, before the routed controller.
 CORNERS = [
-    ("tt",      36.3),
-    ("ss_cold", 57.3),
-    ("ss_hot",  53.6),
-    ("ff_cold", 26.0),
+    ("tt",      39.4),
+    ("ss_cold", 62.9),
+    ("ss_hot",  59.6),
+    ("ff_cold", 28.0),
 ]
 CROSSINGS = [
     ("ss_cold_rc_low",     54.351),

@@ -153,8 +153,9 @@ every word is loaded late.
 
 The timing figures are given in the table below. The conversion time is the
 worst of 16 conversions, from the falling edge at the SAMPLE source to DONE
-rising, with the extracted core, in the CI runs of section 5. The other
-figures are from the two tt runs above.
+rising, with the extracted core and the routed controller, in the conv16 runs
+of section 5.1 (commit 995b857). The other figures are from the two tt runs
+above, before the routed controller.
 
 .. list-table::
    :header-rows: 1
@@ -164,7 +165,7 @@ figures are from the two tt runs above.
      - value
      - limit
    * - conversion time, tt / ss_cold / ss_hot / ff_cold
-     - 36.3 / 57.3 / 53.6 / 26.0 ns
+     - 39.4 / 62.9 / 59.6 / 28.0 ns
      - at most 70 ns
    * - SAMPLE high time in the converter benches
      - 25 ns at 10 MS/s, 20 ns at 12.5 MS/s
@@ -185,8 +186,11 @@ risen rather than on the rising edge itself.
 
 The worst conversion time at each corner and at each crossing point of
 section 5.5 is plotted below (doc/conversion_time.py, with the figures typed
-in from the CI runs and from doc/crossings.rst). Every conversion ends inside the 60 ns that
-the 12.5 MS/s stretch leaves after a 20 ns SAMPLE high time.
+in from those runs and from doc/crossings.rst, whose crossing points ran
+before the routed controller). At ss_cold the conversion ends 2.9 ns past
+the 60 ns that the 12.5 MS/s stretch leaves after a 20 ns SAMPLE high time,
+so every word there is cut with LATE set; at 10 MS/s every corner ends
+inside its window.
 
 .. image:: conversion_time.png
 
@@ -227,12 +231,13 @@ with the extracted core.
      - 0
 
 The figures of the 16-conversion record and the settling bench at each
-corner are given in the table below, with the extracted core. The error rows
-are from the CI run of 3c8dbeb. The reference error and the dec slack are
-from ``signoff sim`` runs of conv16 on the sources of commit cf6462c, whose
-error rows and conversion times agree with the CI runs at the precision
-given here. The settling residue is from ``signoff sim`` runs of settle on
-commit 8d485cf, whose circuits and settle bench are those of 3c8dbeb.
+corner are given in the table below, with the extracted core. The error,
+12.5 MS/s and dec-slack rows are from ``signoff sim`` runs of conv16 on
+commit 995b857, with the controller's routed delays (design notes 5.7). The
+reference error is from ``signoff sim`` runs of conv16 on commit cf6462c,
+before the routed delays, and the settling residue from ``signoff sim`` runs
+of settle on commit 8d485cf, whose circuits and settle bench are those of
+cf6462c.
 
 .. list-table::
    :header-rows: 1
@@ -251,9 +256,9 @@ commit 8d485cf, whose circuits and settle bench are those of 3c8dbeb.
      - 1.52
      - at most 2
    * - same at 12.5 MS/s, stretch (LSB)
-     - 0.75
-     - 1.31
-     - 0.86
+     - 0.93
+     - 1.90, 16 of 16 cut
+     - 0.85
      - 1.34
      - at most 2
    * - reference error at a decision, scaled by abs(Dp - Dn) / 512 (LSB)
@@ -269,10 +274,10 @@ commit 8d485cf, whose circuits and settle bench are those of 3c8dbeb.
      - 0.036
      - at most 0.25
    * - lead of dec over the controller clock less its dec setup (ns)
-     - 0.43
-     - 0.14
-     - 0.20
-     - 0.34
+     - 0.54
+     - 0.08
+     - 0.35
+     - 0.45
      - at least 0
 
 Missing bits are output bits that never change over the record. A stuck or
@@ -463,35 +468,132 @@ clock chain at ff with the controller's dec setup at ss_n40C_1v60 (conversion
 error 345 LSB, dec slack -0.064 ns). One die cannot have that pairing, and it
 stays a listed miss (doc/design_review.rst, R12).
 
-6. Error budget
-===============
+5.6 Behavioural model
+---------------------
 
-The error budget near Nyquist at the worst corner with mismatch, referred to
-the input, is given in the table below. Each term comes from the behavioural
-model, whose parameters are taken from block simulations at the same corner
-and seed, and the table names the simulation that sets each one.
+The figures of the behavioural model near Nyquist and from code density
+over all 1024 codes (256 hits a code) are given in the table below, each as
+the range over mismatch samples 1 and 2 at a corner. They come from
+`signoff sim` of the model bench with two samples on commit 5b612da; CI runs
+eight samples at each corner. The specification asks for at least 56 dB and
+at most 0.5 LSB at the worst corner with mismatch.
 
 .. list-table::
    :header-rows: 1
-   :widths: 36 64
+   :widths: 20 20 20 20 20
+
+   * - corner
+     - SNDR near Nyquist
+     - abs(DNL)
+     - abs(INL)
+     - missing codes
+   * - tt
+     - 57.6 to 58.1 dB
+     - 0.10 to 0.11 LSB
+     - 0.74 to 0.82 LSB
+     - 0
+   * - ss_cold
+     - 53.1 to 54.9 dB
+     - 0.09 to 5.36 LSB
+     - 1.26 to 5.98 LSB
+     - 0 to 25
+   * - ss_hot
+     - 57.0 to 57.1 dB
+     - 0.18 to 0.23 LSB
+     - 0.72 to 0.76 LSB
+     - 0
+   * - ff_cold
+     - 60.4 dB
+     - 0.17 LSB
+     - 0.36 to 0.39 LSB
+     - 0
+
+Both rows miss at ss_cold. The SNDR is held by the sampler's held error
+(section 6; design notes 4.2), and the DNL of sample 2 by a delay-cell wait
+of 0.76 ns in that sample's timing deck, which leaves 2.6 LSB of the C9 step
+at the next decision (design notes 4.3). Both stay in signoff/pending.
+
+.. figure:: model_spectrum.png
+
+   Spectrum of the model near Nyquist, ss_cold, mismatch sample 1, every
+   noise term on (make model-plots on the tree of commit 7d54b67, the same
+   circuits as 5b612da): 54.9 dB.
+
+.. figure:: model_dnl_inl.png
+
+   DNL and INL of the model from code density, ss_cold, mismatch sample 1
+   (the same run): abs(DNL) 0.090 LSB, abs(INL) 1.26 LSB.
+
+6. Error budget
+===============
+
+The error budget near Nyquist (4.998 MHz, -0.5 dBFS, 4096 samples at
+10 MS/s) is given in the table below, referred to the input, at the worst
+corner (ss_cold) and at tt, each with mismatch sample 1. Each term comes
+from the behavioural model, whose parameters are taken from block
+simulations at the same corner and seed; the second column names the
+simulation that sets it. The figures are from `signoff sim` of the model
+bench with two samples on commit 5b612da. A static term is the rms of the
+INL that it alone adds to an ideal converter's ramp, over the record's codes;
+the sampler's term is the rms of its sampled error after offset, gain and
+phase are fitted out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 40 18 18
 
    * - term
      - set by
+     - ss_cold, mV rms
+     - tt, mV rms
    * - quantisation
      - LSB / sqrt(12)
+     - 0.902
+     - 0.902
    * - comparator noise
-     - .noise estimate of lt_comparator, divided by the top-plate gain
+     - .noise estimate of lt_comparator (an estimate), over the top-plate gain
+     - 0.260
+     - 0.390
    * - kT/C of both arrays
      - array capacitance at the corner's temperature
+     - 0.060
+     - 0.078
    * - sampler distortion
-     - the sampler's measured transfer at a near-Nyquist input
+     - the sampler deck's held error against the pins before the kick
+     - 1.640
+     - 0.901
    * - capacitor mismatch
      - bit weights of both arrays at the seed
-   * - reference and settling residue
-     - VREF error and settling residue at each decision
-   * - late conversions
-     - the per-bit timing of the comparator and delay cell against the
-       conversion window
+     - 0.021
+     - 0.021
+   * - reference droop
+     - VREF at the first decision against VREF settled
+     - 0.005
+     - 0.012
+   * - settling residue
+     - the C9 plate at the delay cell's wait
+     - 0.000
+     - 0.007
+   * - power sum
+     - root of the sum of squares
+     - 1.891
+     - 1.336
+   * - SNDR of the sum
+     - 
+     - 55.0 dB
+     - 58.1 dB
+   * - SNDR of the model, every term on
+     - 
+     - 54.9 dB
+     - 58.1 dB
+
+The power sum and the model agree within 0.2 dB at both corners, so the
+terms are close to independent. The sampler's held error dominates and sets
+the miss of the 56 dB limit at ss_cold (design notes 4.2). At tt the
+transistor record of 64 samples gives 57.6 dB on commit cf6462c, against
+58.3 dB for the model with its noise terms off on the same samples and
+instants (design notes 4.1); CI prints the difference as
+sine64.sndr_delta_db. No late conversion occurs in any of these records.
 
 7. Power
 ========
@@ -500,8 +602,13 @@ The power at 10 MS/s and tt, from the 64-sample record of the CI run of
 3c8dbeb, is given by supply in the table below. The specification's limit is
 1.7 mW. Each supply's power is its
 current through the package into the pin times the pin voltage to the chip's
-VSS, averaged over whole sampling periods. The logic's share comes from
-OpenSTA on the synthesised controller at the activity of the same record.
+VSS, averaged over whole sampling periods. In that run the logic's share
+came from OpenSTA on the synthesised controller at the activity of the same
+record. It now comes from OpenSTA on the routed netlist with its parasitics:
+on the 10 MS/s test stimulus at tt that gives 0.485 mW against 0.247 mW for
+the synthesised netlist (design notes 5.5), so the total rises by about
+0.24 mW to some 0.82 mW, still under the limit. CI prints the new figures
+as sine64.p_logic_mw and sine64.p_total_mw.
 
 .. list-table::
    :header-rows: 1
@@ -563,9 +670,22 @@ counts and device sizes, as the table below gives.
      - five 30 um MIM plates
      - 4500 um2
 
-The sampler's switches, the drivers and the kit buffers are not estimated,
-and the controller's area comes from its place-and-route run. The decap sets
+The controller, lt_sar, is placed and routed by the stock OpenROAD flow
+(make rtl on commit 5594c81) in a block of 89.6 um x 89.6 um (0.0080 mm2)
+with 254 cells. The sampler's switches, the drivers and the kit buffers are
+not estimated. The decap sets
 the size of the whole, at about 0.19 mm2 without those parts.
+
+The drawn core cells and the routed controller are shown below.
+
+.. figure:: lt_core_layout.png
+
+   lt_comparator, lt_valid and lt_delay as drawn (layout/lt_core_png.py).
+
+.. figure:: lt_sar_routed.png
+
+   lt_sar routed by the stock OpenROAD flow, 89.6 um x 89.6 um
+   (flow/lt_sar_png.py, make rtl on commit 5594c81).
 
 9. Blocks
 =========
@@ -596,32 +716,35 @@ The blocks and their sizes are summarised in the table below.
 10. Verification status
 =======================
 
-Every locked row of the converter whose parts are built is met at each
-corner where it runs. lt_comparator, lt_valid and lt_delay are drawn, pass DRC and
-LVS, and are simulated extracted by every converter bench. The controller
-meets the switching table, over-range inputs and every cut point in an
-Icarus testbench with an ideal comparator, on the RTL and on the synthesised
-netlist (tests/test_sar_rtl.py).
+Every locked row of the converter on transistors is met at each corner
+where it runs, in the CI run named in the README. lt_comparator, lt_valid
+and lt_delay are drawn, pass DRC and LVS, and are simulated extracted by
+every converter bench. The controller passes its self-checking bench around
+the converter model (2074 conversions, 0 failures) and the Icarus reset test
+(0 unknown outputs on the RTL and on the routed netlist), and the stock
+OpenROAD flow routes it with no violation and positive setup and hold slack
+at the slow and fast corners with a 5 % derate. The behavioural model meets
+its rows at tt, ss_hot and ff_cold, and agrees with the transistors within
+2 dB on the 64-sample record.
 
-The following is not verified.
+The following is not verified or not met.
 
-* The behavioural model is not built, so the SNDR near Nyquist and the DNL
-  at the worst corner with mismatch, the model's agreement with the
-  transistors, missing codes and the values of the error budget are not
-  measured.
-* The controller's self-checking bench around the model, its Icarus reset
-  test and the OpenROAD flow are not built. Its setup and hold slack, its
-  routing and its area are therefore open, and the d_cosim delay comes from
-  the synthesised netlist rather than the routed one.
-* The planted faults of the model and of the logic come with those parts.
+* The model's SNDR near Nyquist (54.9 dB at best, against 56 dB) and its DNL
+  (5.36 LSB at mismatch sample 2) miss at ss_cold (sections 5.6 and 6). Three
+  changes to the sampler were tried for the SNDR and taken out; no change
+  has been tried yet for the delay cell's wait at sample 2.
+* At ss_cold the conversion overruns the 60 ns window of the 12.5 MS/s
+  stretch by 2.9 ns, so every word there is cut with LATE set.
 * A simulated conversion costs 40.5 s of CPU against a budget of 10 s.
 * The crossing point ff_cold_slow_logic gives wrong codes (section 5.5).
-* The third harmonic that holds the SNDR at tt 2.6 dB above its limit, and
-  the transfer error near codes 652 and 370 that sets the worst error at
-  ff_cold, are not traced (doc/design_notes.rst, 1.16 and 3.8).
+* The transfer error near codes 652 and 370 that sets the worst error at
+  ff_cold is not traced (doc/design_notes.rst, 1.16).
+* The margin of DOUT over DONE is measured at tt only (section 4).
 * The sampler, drivers and arrays are not drawn, so their parasitics are
   estimated wire loads. The drawn cells are extracted with capacitance only,
-  and the DRC of lt_core runs neither antenna nor density rules.
+  and the DRC of lt_core runs neither antenna nor density rules. The delay
+  cell's own row runs without mismatch; the model bench is its only run with
+  mismatch.
 * The converter runs hold no device noise, because devices are silent in a
   transient. The comparator noise is a .noise estimate, and the noise terms
   of the error budget come from the model.

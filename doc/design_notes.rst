@@ -568,10 +568,44 @@ error saturates below 0.5 V; the table through 0.25 V follows it.
 The same term grows at ss_cold, where the input gates are weakest: 4.1 mV at
 0.25 V, 3.4 mV at 0.5 V and 2.1 mV at 1.5 V, a third harmonic of -59.2 dBc
 and 1.64 mV rms. The model bench gives 54.9 and 53.1 dB at ss_cold for seeds
-1 and 2, against 57.6 to 58.1 dB at tt. The row stays listed with this first
-attempt recorded. Stronger dummies for the top-switch charge, or input gates
-whose conductance matches over the range, would cut the kick; neither was
-tried yet.
+1 and 2 (`signoff sim` of the model bench with two samples on commit
+5b612da), against 57.6 to 58.1 dB at tt. Seed 2 also carries the settling
+error of note 4.3.
+
+Three changes to lt_sampler were tried, each run the same way at ss_cold and
+then taken out again. The table below gives each one with its figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - SNDR, seeds 1 and 2
+     - sampled error at 0.25 V
+     - outcome
+   * - 1: the top-switch NMOS gate driven at a quarter of its width
+       (xtn2 wn 24 to 6), so that more of the channel charge leaves
+       through the switch to VCM
+     - 55.1, 53.2 dB
+     - 4.0 to 4.3 mV
+     - no gain: the edge of top_on is not the path of the kick
+   * - 2: the input-gate NMOS of bits 9 to 6 doubled
+     - 54.3, 52.3 dB
+     - 4.3 to 4.6 mV
+     - worse (third harmonic -57.7 dBc): the kick reaches the held charge
+       through the input gates' NMOS channel
+   * - 3: the input-gate NMOS of bits 9 to 6 at 0.6 of its width
+     - 56.2, 54.2 dB
+     - 3.2 to 3.5 mV
+     - seed 1 meets 56 dB, but the lag bench at ss_cold then reads 0.277 ns
+       worst and 0.117 ns spread against 0.25 and 0.064 ns, the rows that
+       set the NMOS width (note 1.9), so it was taken out
+
+The attempts show that the held error follows the input gates' NMOS
+channel charge, while the lag rows need that NMOS at ss_cold. An input gate
+whose gate drive follows the input (a bootstrapped NMOS) would set both the
+conductance and the channel charge free of the level; it is a new block
+with its own start-up and stress checks and was not built. The row stays
+listed with 54.9 dB at seed 1 as its best figure with the design as it is.
 
 4.3 Delay-cell wait short at ss_cold, seed 2
 --------------------------------------------
@@ -581,8 +615,10 @@ mismatch. clkc falls after valid and rises again 0.76 ns after step, so the
 starved stage was timed from valid falling and not from the replica. The C9
 plate then has 2.6 LSB of a C8 step left at the next decision, and the model
 gives a DNL of 5.4 LSB with 25 missing codes. The mismatch of the replica's
-level detectors is suspected. The cause is not traced and the row stays
-listed.
+level detectors is suspected. The delay cell's own row (core_wait) runs
+without mismatch, so the model bench is the first run of the drawn cell with
+mismatch. The cause is not traced, no change has been tried yet, and the row
+stays listed with 0.090 LSB at seed 1 and 5.36 LSB at seed 2 at ss_cold.
 
 4.4 Block decks over their CPU budget
 -------------------------------------

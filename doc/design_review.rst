@@ -7,7 +7,7 @@ specification (faults F1 to F7), and a second reading added two more cases
 (R1, R2). A review of the first cut's results added R3 to R10, the crossing
 points added R11 and R12, and the extracted-core record R13. Bring-up of the
 transistor-level converter found four more (S1 to S4), the logic closure
-through the flow four (L1 to L4) and the behavioural model three (M1 to M3).
+through the flow five (L1 to L5) and the behavioural model three (M1 to M3).
 The table below
 gives each finding with its failing case, its severity, the fix or the
 reason for none, the test or run that covers it and its state. Figures are
@@ -65,7 +65,8 @@ for the crossing points, except where a row says otherwise.
        Liberty; bridge edges from the Liberty transition.
      - settle prints the residue at every corner (project row conv_settle,
        0.25 LSB).
-     - met at all four corners (0.097 LSB worst, ss_hot)
+     - met at all four corners without mismatch (0.036 LSB worst, ss_cold
+       and ff_cold, settle on commit 8d485cf); with mismatch see M2
    * - F5
      - Keeping the falling-edge order on SAMPLE rising closes the TGs while
        drivers drive and top plates float, kicking the top plates to about
@@ -335,15 +336,32 @@ for the crossing points, except where a row says otherwise.
      - conv16 at 12.5 MS/s (conv_12m5) at every corner.
      - open: the stretch row still reads 1.90 LSB at ss_cold, with 16 of 16
        conversions cut
+   * - L5
+     - DOUT and DONE leave the controller on the same valid edge, and at
+       the pins DOUT leads DONE rising by only 0.11 ns at tt (the timing
+       diagram's run); a host that latches DOUT on DONE rising has no hold
+       margin it can count on, and the lead is not measured at the other
+       corners.
+     - medium, the host interface
+     - None in the logic yet; the datasheet (section 4) tells the host to
+       read DOUT after DONE has risen, not on its edge.
+     - the timing diagram's conv16 runs at tt only.
+     - open
    * - M1
      - The model bench at ss_cold gives 54.9 and 53.1 dB near Nyquist
        (seeds 1 and 2) against the 56 dB limit. The sampled error of the
        top-switch kick is 4.1 mV at 0.25 V and 1.64 mV rms there (-59.2 dBc).
      - high, the SNDR row at ss_cold
-     - None yet. Stronger dummies or input gates whose conductance matches
-       over the range would cut the kick (design notes, 4.2).
-     - model at every corner with eight seeds (model_sndr_nyquist).
-     - open, listed in signoff/pending with one attempt recorded
+     - None kept. Three sampler changes were tried at ss_cold and taken
+       out: a slower top-switch gate (no gain), the input-gate NMOS doubled
+       (worse) and at 0.6 of its width (56.2 dB at seed 1, but the lag rows
+       at ss_cold then miss). A bootstrapped input gate would free both
+       conductance and channel charge from the level and was not built
+       (design notes, 4.2).
+     - model at every corner with eight seeds (model_sndr_nyquist); lag at
+       every corner (lag_worst, lag_spread).
+     - open, listed in signoff/pending with three attempts recorded; best
+       54.9 dB
    * - M2
      - At ss_cold with seed 2 the delay cell waits 0.76 ns after a step
        where seed 1 waits 2.47 ns, so the C9 plate has 2.6 LSB left at the
@@ -353,8 +371,8 @@ for the crossing points, except where a row says otherwise.
      - None yet. The starved stage was timed from valid falling; mismatch
        in the replica's level detectors is suspected (design notes, 4.3).
      - model at every corner with eight seeds (model_dnl); the timing deck
-       prints t_wait_ns.
-     - open, listed in signoff/pending
+       prints t_wait_ns. core_wait runs without mismatch.
+     - open, listed in signoff/pending; no change tried yet
    * - M3
      - The model bench's block decks cost 6.9 s of CPU at tt on an idle
        share of the machine and 10.6 s beside three other benches, against

@@ -55,9 +55,9 @@ corner is named where a row runs at all four.
 | SNDR, 64-sample sine at 2.03 MHz, -0.5 dBFS | at least 55 dB | 57.56 dB | tt | extracted core |
 | missing bits (output bits that never change), same record | 0 | 0 | tt | extracted core |
 | power at 10 MS/s (VDD 0.238, VREF 0.087, logic 0.256 mW) | at most 1.7 mW | 0.580 mW | tt | extracted core, logic from OpenSTA |
-| conversion time, worst of 16 | at most 70 ns | 36.3 ns at tt, 57.3 ns | ss_cold | extracted core |
-| error after best-fit offset and gain, worst of 16 | at most 2 LSB | 0.85 LSB at tt, 1.52 LSB | ff_cold | extracted core |
-| same at 12.5 MS/s (stretch) | at most 2 LSB | 0.75 LSB at tt, 1.34 LSB | ff_cold | extracted core |
+| conversion time, worst of 16 (routed controller, conv16 on 995b857) | at most 70 ns | 39.4 ns at tt, 62.9 ns | ss_cold | extracted core |
+| error after best-fit offset and gain, worst of 16 (same runs) | at most 2 LSB | 0.85 LSB at tt, 1.52 LSB | ff_cold | extracted core |
+| same at 12.5 MS/s (stretch, same runs) | at most 2 LSB | 0.93 LSB at tt, 1.90 LSB, every word cut | ss_cold | extracted core |
 | comparator decision at 1 mV in the self-timed loop | at most 2 ns | 0.50 ns at tt, 1.12 ns | ss_cold | extracted core |
 | comparator input-referred noise, .noise estimate | at most 1 mV | 0.40 mV | ss_hot | extracted core |
 | delay-cell bias start-up after a 10 us ramp | at most 1000 ns | 406 ns | ss_cold | extracted core |
@@ -65,25 +65,46 @@ corner is named where a row runs at all four.
 | clkc edges after power-up with the controller in reset | exactly 1 | 1 | all | extracted core |
 | reference error at a decision | at most 0.25 LSB | 0.103 LSB | ff_cold | extracted core |
 | DAC settling residue at a decision, reltol 1e-4 (settle) | at most 0.25 LSB | 0.036 LSB | ff_cold | extracted core |
-| dec lead less the controller's dec setup | at least 0 ns | 0.43 ns at tt, 0.14 ns | ss_cold | extracted core and STA |
+| dec lead less the controller's dec setup (same runs) | at least 0 ns | 0.54 ns at tt, 0.08 ns | ss_cold | extracted core and routed STA |
 | tracking lag of the sampled charge | -0.25 to 0.25 ns | 0.218 ns | ss_hot | schematic |
 | spread of the tracking lag over five levels | at most 0.064 ns | 0.061 ns | ss_cold | schematic |
 | top plates over both SAMPLE edges near Nyquist | -0.3 V to 2.0 V | 0.161 V to 1.617 V | ss_cold, ff_cold | schematic |
 | input gate and driver conducting together | 0 ns | 0 ns | all | schematic |
 | comparator input-referred offset, 8 seeds at each corner | at most 30 mV | 25.6 mV (sigma 12.4 to 14.3 mV) | ff_cold | extracted core |
 | DNL estimated from the bit weights of both arrays, 8 seeds at each corner | at most 0.5 LSB | 0.249 LSB (sigma 0.045 to 0.053 LSB) | ff_cold | schematic |
+| model SNDR near Nyquist, 4096 samples at 4.998 MHz, every noise term on, 2 seeds a corner | at least 56 dB | 57.6 dB at tt, 53.1 dB (54.9 dB at seed 1), missed | ss_cold | model from blocks with the extracted core |
+| model abs(DNL) from code density over 1024 codes, same runs | at most 0.5 LSB | 0.11 LSB at tt, 5.36 LSB (0.090 LSB at seed 1), missed | ss_cold | same |
+| model SNDR less transistor SNDR on the 64-sample record, noise off | at most 2 dB | 0.79 dB (58.34 against 57.55 dB) | tt | model and extracted core |
+| controller bench around the model (sarbench), 2074 conversions | 0 failures | 0 | | RTL in Verilator |
+| unknown outputs after reset (reset, Icarus) | 0 | 0 | | RTL and routed netlist |
+| setup slack of the routed controller, 5 % derate | at least 0 ns | +0.029 ns | slow | OpenROAD, sky130hd |
+| hold slack of the routed controller, 5 % derate | at least 0 ns | +0.257 ns | fast | OpenROAD, sky130hd |
+| route violations | 0 | 0 | | OpenROAD, sky130hd |
 | CPU per simulated conversion (budget 10 s) | | 40.5 s | tt | sine64, eight chunk runs beside the corner runs on 8 cores (25.5 s with make sine64 alone in a fresh clone of 3c8dbeb) |
 | CI wall time (limit 30 min on 8 cores) | | 1193 s (19.9 min) | | .ci/run |
 | CI CPU time (limit 150 min) | | 8329 s (138.8 min) | | .ci/run |
 
+The conv16 rows come from `signoff sim` runs of conv16 on commit 995b857,
+with the post-route controller delays (doc/design_notes.rst, 5.7); the
+model rows from `signoff sim` of the model bench with two mismatch samples
+at each corner on commit 5b612da (CI runs eight); the agreement from the
+64-sample record of cf6462c (design notes 4.1); the controller rows from
+`make rtl` and the logic benches on commit 5594c81. The power row predates
+the routed controller: OpenSTA on the routed netlist with its parasitics
+gives 0.485 mW for the logic on the 10 MS/s test stimulus, against 0.247 mW
+synthesised, so the total rises to about 0.82 mW (design notes 5.5).
+
 ![Spectrum of the 64-sample record at tt, from the same run](doc/sine64_spectrum.png)
 
 Rows that are not met, and parts of the specification that are not built
-yet, are listed in signoff/pending with their reasons and figures. The CPU
-per conversion is over its budget there. The conversion error at ff_cold is
-inside its limit but 0.02 LSB above the 1.5 LSB that the design aims at, and
-the SNDR at tt is 2.6 dB above its limit, 4 dB below the first cut, from a
-third harmonic that is not traced yet (doc/design_review.rst, R13).
+yet, are listed in signoff/pending with their reasons and figures: the
+model's SNDR and DNL at ss_cold, the CPU per conversion and the 12.5 MS/s
+window at ss_cold. The model's SNDR at ss_cold is held by the sampler's
+held error from the top-switch kick, which also gives the third harmonic of
+the transistor record at tt (doc/design_notes.rst, 4.1 and 4.2). The
+conversion error at ff_cold is inside its limit but 0.02 LSB above the
+1.5 LSB that the design aims at. The datasheet's error budget splits the
+model's SNDR into its terms.
 
 ### 1.1 Crossing points
 
@@ -128,8 +149,7 @@ spectrum to doc/sine64_spectrum.png:
     make setup && make sine64
 
 It ends with exit 0 once the record and its spectrum are made, and prints
-signoff's rows as they stand (model_agreement stays unmeasured until the
-model exists). In a fresh clone with an empty HOME it ended with exit 0 in
+signoff's rows as they stand, model_agreement among them. In a fresh clone with an empty HOME it ended with exit 0 in
 288 s on 8 cores, set-up included.
 
 The test command runs the measurement and controller tests, then `signoff
@@ -142,13 +162,16 @@ fails:
 `make setup` and `make test`, lists signoff/pending and prints its wall and
 CPU time. `make crossings` runs the crossing points into doc/crossings.rst.
 `make layout` writes the GDS of the drawn cells to build/gds (part of
-`make all`), and `make layout-png` redraws doc/lt_core_layout.png. The
+`make all`), and `make layout-png` redraws doc/lt_core_layout.png. `make
+model-plots` runs the model bench at ss_cold with two mismatch samples and
+redraws doc/model_spectrum.png and doc/model_dnl_inl.png from sample 1. The
 datasheet's other plots are drawn by the scripts beside them in doc/.
 
 ## 3 Tools
 
 The project needs these tools on PATH: ngspice 45 with d_cosim, Verilator,
-Icarus Verilog, Yosys with read_slang, OpenSTA (`sta`), Python 3 with the
+Icarus Verilog, Yosys with read_slang, OpenSTA (`sta`), OpenROAD with the
+stock flow (ORFS) in `$FLOW_HOME`, Python 3 with the
 packages of requirements.txt, and the SKY130 kit under `$PDK_ROOT` (sky130A
 with sky130_fd_pr and sky130_fd_sc_hd). KLayout's Python module is among
 those packages, and the layout scripts run under `$PYTHON_EXE` where that is
@@ -167,9 +190,10 @@ that is not listed.
 |---|---|
 | spice/ | one block a file, lt_adc.sp the top level, all hand-written except lt_cdac.sp, which lt_cdac_gen.py types out |
 | layout/ | the klayout.db script that draws the core cells, and the script of their plot |
-| rtl/ | the SAR controller, its d_cosim wrapper, synthesis and timing scripts, logic power |
+| rtl/ | the SAR controller, its d_cosim wrapper, the timing file from the routed STA, logic power |
+| flow/ | the stock OpenROAD flow's configuration, constraints and scripts for lt_sar, and the plot of the routed block |
 | benches/ | ngspice testbenches, the shared pin model and the post scripts |
-| lizard_tick/ | measurement: SNDR, missing bits, transfer error, conversion time, power, DAC residues |
+| lizard_tick/ | measurement (SNDR, missing bits, transfer error, conversion time, power, DAC residues), the behavioural model and its block decks |
 | tests/ | pytest cases, with the inputs that the project wrote in tests/cases and the planted faults in tests/faults |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | datasheet, design notes, review table, crossing points, plots and the scripts that draw them |
