@@ -12,6 +12,11 @@ lizard-tick settle: DAC settling residue at each decision, converged tolerance
 * (benches/settle_post.py).
 .option reltol=1e-4
 
+* gmin ten times the default: at this tolerance and with the routed
+* controller's delays, ss_hot stopped at 143 ns with a time step too small on
+* the VDD pin's board node
+.option gmin=1e-11
+
 * ---------------------------------------------------------------------------
 * Supplies, inputs and loads
 * ---------------------------------------------------------------------------

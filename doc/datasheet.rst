@@ -473,9 +473,9 @@ stays a listed miss (doc/design_review.rst, R12).
 
 The figures of the behavioural model near Nyquist and from code density
 over all 1024 codes (256 hits a code) are given in the table below, each as
-the range over mismatch samples 1 and 2 at a corner. They come from
-`signoff sim` of the model bench with two samples on commit 5b612da; CI runs
-eight samples at each corner. The specification asks for at least 56 dB and
+the range over the eight mismatch samples at a corner. They come from the
+CI run of commit 7c054ef (.ci/run in a clean clone, `signoff run
+signoff/lizard-tick.toml`). The specification asks for at least 56 dB and
 at most 0.5 LSB at the worst corner with mismatch.
 
 .. list-table::
@@ -488,30 +488,32 @@ at most 0.5 LSB at the worst corner with mismatch.
      - abs(INL)
      - missing codes
    * - tt
-     - 57.6 to 58.1 dB
-     - 0.10 to 0.11 LSB
-     - 0.74 to 0.82 LSB
+     - 57.1 to 58.3 dB
+     - 0.10 to 0.27 LSB
+     - 0.72 to 0.87 LSB
      - 0
    * - ss_cold
-     - 53.1 to 54.9 dB
-     - 0.09 to 5.36 LSB
-     - 1.26 to 5.98 LSB
-     - 0 to 25
+     - 50.0 to 55.2 dB
+     - 0.09 to 9.60 LSB
+     - 1.23 to 10.2 LSB
+     - 0 to 52
    * - ss_hot
-     - 57.0 to 57.1 dB
-     - 0.18 to 0.23 LSB
-     - 0.72 to 0.76 LSB
+     - 56.5 to 57.3 dB
+     - 0.18 to 0.49 LSB
+     - 0.72 to 0.82 LSB
      - 0
    * - ff_cold
-     - 60.4 dB
-     - 0.17 LSB
-     - 0.36 to 0.39 LSB
+     - 60.0 to 60.4 dB
+     - 0.15 to 0.34 LSB
+     - 0.32 to 0.44 LSB
      - 0
 
-Both rows miss at ss_cold. The SNDR is held by the sampler's held error
-(section 6; design notes 4.2), and the DNL of sample 2 by a delay-cell wait
-of 0.76 ns in that sample's timing deck, which leaves 2.6 LSB of the C9 step
-at the next decision (design notes 4.3). Both stay in signoff/pending.
+Both rows miss at ss_cold. The SNDR is held there by the sampler's held
+error at every sample (section 6; design notes 4.2). Samples 2 and 8 read a
+delay-cell wait of 0.76 and 0.66 ns in their timing decks, against 2.2 to
+2.5 ns at the other six, which leaves part of the C9 step at the next
+decision and gives 25 and 52 missing codes (design notes 4.3). Both rows
+stay in signoff/pending.
 
 .. figure:: model_spectrum.png
 
@@ -599,16 +601,12 @@ sine64.sndr_delta_db. No late conversion occurs in any of these records.
 ========
 
 The power at 10 MS/s and tt, from the 64-sample record of the CI run of
-3c8dbeb, is given by supply in the table below. The specification's limit is
-1.7 mW. Each supply's power is its
-current through the package into the pin times the pin voltage to the chip's
-VSS, averaged over whole sampling periods. In that run the logic's share
-came from OpenSTA on the synthesised controller at the activity of the same
-record. It now comes from OpenSTA on the routed netlist with its parasitics:
-on the 10 MS/s test stimulus at tt that gives 0.485 mW against 0.247 mW for
-the synthesised netlist (design notes 5.5), so the total rises by about
-0.24 mW to some 0.82 mW, still under the limit. CI prints the new figures
-as sine64.p_logic_mw and sine64.p_total_mw.
+7c054ef, is given by supply in the table below. The specification's limit is
+1.7 mW. Each supply's power is its current through the package into the pin
+times the pin voltage to the chip's VSS, averaged over whole sampling
+periods. The logic's share comes from OpenSTA on the routed netlist with its
+parasitics at the activity of the same record; the clock tree takes 43 % of
+it on the test stimulus (design notes 5.5).
 
 .. list-table::
    :header-rows: 1
@@ -626,10 +624,10 @@ as sine64.p_logic_mw and sine64.p_total_mw.
      - 0.087 mW
    * - logic
      - lt_sar
-     - 0.256 mW
+     - 0.505 mW
    * - total
      - reference charge included
-     - 0.580 mW
+     - 0.830 mW
 
 The VDD share is not split further between the blocks, because they share
 one supply net in the converter runs.
@@ -735,7 +733,11 @@ The following is not verified or not met.
   has been tried yet for the delay cell's wait at sample 2.
 * At ss_cold the conversion overruns the 60 ns window of the 12.5 MS/s
   stretch by 2.9 ns, so every word there is cut with LATE set.
-* A simulated conversion costs 40.5 s of CPU against a budget of 10 s.
+* A simulated conversion costs 50.3 s of CPU against a budget of 10 s, and
+  the CI run of 7c054ef took 35.5 minutes and 227.6 CPU-minutes against 30
+  and 150.
+* The planted fault driver_c9_narrow is not judged, because its row
+  (model_dnl) misses at ss_cold without it.
 * The crossing point ff_cold_slow_logic gives wrong codes (section 5.5).
 * The transfer error near codes 652 and 370 that sets the worst error at
   ff_cold is not traced (doc/design_notes.rst, 1.16).

@@ -326,6 +326,19 @@ had ended, so a commit made meanwhile was named for runs that never saw it;
 it now reads the commit, with any uncommitted change marked, before the
 runs, and stores it with each run.
 
+2.12 Settle bench stopped at ss_hot
+-----------------------------------
+In the CI run of commit 7c054ef, the first with the routed controller's
+delays in every bench, the settle deck at ss_hot stopped at 143 ns with a
+time step too small on the board node of the VDD pin, so conv_settle had no
+value there. The deck runs gear at reltol 1e-4. `signoff sim` of settle at
+ss_hot was run with a 0.5 ns largest step, which stopped at the same
+instant, with trapezoidal integration, which ran through and read
+0.0305 LSB, and with gmin at 1e-11 instead of 1e-12, which ran through and
+read 0.0307 LSB, against 0.031 LSB before the routed delays (CI run of
+3c8dbeb). The deck keeps gear and takes the larger gmin, the smaller change;
+a run with a 1e12 ohm shunt on every node had not ended when it was chosen.
+
 3. Layout
 =========
 
@@ -617,8 +630,10 @@ plate then has 2.6 LSB of a C8 step left at the next decision, and the model
 gives a DNL of 5.4 LSB with 25 missing codes. The mismatch of the replica's
 level detectors is suspected. The delay cell's own row (core_wait) runs
 without mismatch, so the model bench is the first run of the drawn cell with
-mismatch. The cause is not traced, no change has been tried yet, and the row
-stays listed with 0.090 LSB at seed 1 and 5.36 LSB at seed 2 at ss_cold.
+mismatch. The CI run of commit 7c054ef, with eight seeds, finds seed 8 the
+same way: a wait of 0.66 ns, 52 missing codes and a DNL of 9.60 LSB, while
+the six other seeds wait 2.2 to 2.5 ns and stay at or under 0.24 LSB. The
+cause is not traced, no change has been tried yet, and the row stays listed.
 
 4.4 Block decks over their CPU budget
 -------------------------------------

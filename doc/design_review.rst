@@ -94,8 +94,10 @@ for the crossing points, except where a row says otherwise.
        chunks run side by side; decaps as single kit devices with m=; KLU.
      - sine64 prints cpu_per_conversion_s; the README records it and the
        CI wall time.
-     - open: 40.5 s a conversion with the extracted core, above the 10 s
-       budget (signoff/pending, cpu-per-conversion)
+     - open: 50.3 s a conversion with the extracted core and the routed
+       controller in the CI run of 7c054ef (40.5 s before), above the 10 s
+       budget; that run took 35.5 min and 227.6 CPU-min against 30 and 150
+       (signoff/pending, cpu-per-conversion and ci-time)
    * - R1
      - The d_cosim delay taken as a flop's CK-to-Q leaves out the clock
        network and port buffers, so the simulated DAC moves early and a late
@@ -348,8 +350,8 @@ for the crossing points, except where a row says otherwise.
      - the timing diagram's conv16 runs at tt only.
      - open
    * - M1
-     - The model bench at ss_cold gives 54.9 and 53.1 dB near Nyquist
-       (seeds 1 and 2) against the 56 dB limit. The sampled error of the
+     - The model bench at ss_cold gives 50.0 to 55.2 dB near Nyquist over
+       eight seeds (CI run of 7c054ef) against the 56 dB limit. The sampled error of the
        top-switch kick is 4.1 mV at 0.25 V and 1.64 mV rms there (-59.2 dBc).
      - high, the SNDR row at ss_cold
      - None kept. Three sampler changes were tried at ss_cold and taken
@@ -363,10 +365,11 @@ for the crossing points, except where a row says otherwise.
      - open, listed in signoff/pending with three attempts recorded; best
        54.9 dB
    * - M2
-     - At ss_cold with seed 2 the delay cell waits 0.76 ns after a step
-       where seed 1 waits 2.47 ns, so the C9 plate has 2.6 LSB left at the
-       next decision and the model reads a DNL of 5.4 LSB with 25 missing
-       codes.
+     - At ss_cold with seeds 2 and 8 the delay cell waits 0.76 and 0.66 ns
+       after a step where the other seeds wait 2.2 to 2.5 ns, so the C9
+       plate has part of its step left at the next decision (2.6 LSB at
+       seed 2) and the model reads a DNL of 5.4 and 9.6 LSB with 25 and 52
+       missing codes.
      - high, the DNL row at ss_cold
      - None yet. The starved stage was timed from valid falling; mismatch
        in the replica's level detectors is suspected (design notes, 4.3).
@@ -381,5 +384,6 @@ for the crossing points, except where a row says otherwise.
      - medium, CI time
      - Five sampler events from symmetric pairs, no bit buffers, a six-step
        offset search (design notes, 4.4).
-     - model prints cpu_blocks_s and the CPU of each deck.
-     - open
+     - model prints cpu_blocks_s and the CPU of each deck; the CI run of
+       7c054ef read 462 s for the 32 runs' decks, about 14 s a run.
+     - open, with the CI time (signoff/pending, ci-time)

@@ -42,64 +42,62 @@ The table below gives the converter's figures. lt_comparator, lt_valid and
 lt_delay are simulated from the netlists extracted from their layout
 ("extracted core"), every other block is a SPICE schematic of kit devices
 with junction areas and estimated wire loads, and the controller runs in
-d_cosim with the delays of the corner's Liberty. The figures are from the
-runs of `.ci/run` in clean clones of commits 5502026 and 3c8dbeb with an
-empty HOME (`signoff run signoff/lizard-tick.toml`, whose spec/table.md and
-bench logs they are copied from). The two commits have the same circuits and
-benches, and the SNDR, error, power and mismatch rows, CPU and CI times are
-from 3c8dbeb, where the mismatch rows first ran at every corner. The worst
+d_cosim with the routed delays of the corner's Liberty. A row marked
+7c054ef is from the CI run of that commit (`.ci/run` in a clean clone with
+an empty HOME, `signoff run signoff/lizard-tick.toml`, whose bench logs they
+are copied from); the other rows are from the CI run of 3c8dbeb, whose
+circuits are the same except for the controller's routed delays. The worst
 corner is named where a row runs at all four.
 
 | figure | limit | value | where | netlist |
 |---|---|---|---|---|
-| SNDR, 64-sample sine at 2.03 MHz, -0.5 dBFS | at least 55 dB | 57.56 dB | tt | extracted core |
-| missing bits (output bits that never change), same record | 0 | 0 | tt | extracted core |
-| power at 10 MS/s (VDD 0.238, VREF 0.087, logic 0.256 mW) | at most 1.7 mW | 0.580 mW | tt | extracted core, logic from OpenSTA |
-| conversion time, worst of 16 (routed controller, conv16 on 995b857) | at most 70 ns | 39.4 ns at tt, 62.9 ns | ss_cold | extracted core |
-| error after best-fit offset and gain, worst of 16 (same runs) | at most 2 LSB | 0.85 LSB at tt, 1.52 LSB | ff_cold | extracted core |
-| same at 12.5 MS/s (stretch, same runs) | at most 2 LSB | 0.93 LSB at tt, 1.90 LSB, every word cut | ss_cold | extracted core |
+| SNDR, 64-sample sine at 2.03 MHz, -0.5 dBFS (7c054ef) | at least 55 dB | 57.74 dB | tt | extracted core |
+| missing bits (output bits that never change), same record (7c054ef) | 0 | 0 | tt | extracted core |
+| power at 10 MS/s (VDD 0.238, VREF 0.087, logic 0.505 mW) (7c054ef) | at most 1.7 mW | 0.830 mW | tt | extracted core, logic from OpenSTA on the routed netlist |
+| conversion time, worst of 16 (7c054ef) | at most 70 ns | 39.4 ns at tt, 62.9 ns | ss_cold | extracted core |
+| error after best-fit offset and gain, worst of 16 (7c054ef) | at most 2 LSB | 0.85 LSB at tt, 1.52 LSB | ff_cold | extracted core |
+| same at 12.5 MS/s (stretch, 7c054ef) | at most 2 LSB | 0.93 LSB at tt, 1.90 LSB, every word cut | ss_cold | extracted core |
 | comparator decision at 1 mV in the self-timed loop | at most 2 ns | 0.50 ns at tt, 1.12 ns | ss_cold | extracted core |
 | comparator input-referred noise, .noise estimate | at most 1 mV | 0.40 mV | ss_hot | extracted core |
 | delay-cell bias start-up after a 10 us ramp | at most 1000 ns | 406 ns | ss_cold | extracted core |
 | delay-cell bias current | 6 to 60 uA | 13.0 to 30.6 uA | ss_hot, ff_cold | extracted core |
 | clkc edges after power-up with the controller in reset | exactly 1 | 1 | all | extracted core |
-| reference error at a decision | at most 0.25 LSB | 0.103 LSB | ff_cold | extracted core |
+| reference error at a decision (7c054ef) | at most 0.25 LSB | 0.095 LSB | ff_cold | extracted core |
 | DAC settling residue at a decision, reltol 1e-4 (settle) | at most 0.25 LSB | 0.036 LSB | ff_cold | extracted core |
-| dec lead less the controller's dec setup (same runs) | at least 0 ns | 0.54 ns at tt, 0.08 ns | ss_cold | extracted core and routed STA |
+| dec lead less the controller's dec setup (7c054ef) | at least 0 ns | 0.54 ns at tt, 0.08 ns | ss_cold | extracted core and routed STA |
 | tracking lag of the sampled charge | -0.25 to 0.25 ns | 0.218 ns | ss_hot | schematic |
 | spread of the tracking lag over five levels | at most 0.064 ns | 0.061 ns | ss_cold | schematic |
 | top plates over both SAMPLE edges near Nyquist | -0.3 V to 2.0 V | 0.161 V to 1.617 V | ss_cold, ff_cold | schematic |
 | input gate and driver conducting together | 0 ns | 0 ns | all | schematic |
 | comparator input-referred offset, 8 seeds at each corner | at most 30 mV | 25.6 mV (sigma 12.4 to 14.3 mV) | ff_cold | extracted core |
 | DNL estimated from the bit weights of both arrays, 8 seeds at each corner | at most 0.5 LSB | 0.249 LSB (sigma 0.045 to 0.053 LSB) | ff_cold | schematic |
-| model SNDR near Nyquist, 4096 samples at 4.998 MHz, every noise term on, 2 seeds a corner | at least 56 dB | 57.6 dB at tt, 53.1 dB (54.9 dB at seed 1), missed | ss_cold | model from blocks with the extracted core |
-| model abs(DNL) from code density over 1024 codes, same runs | at most 0.5 LSB | 0.11 LSB at tt, 5.36 LSB (0.090 LSB at seed 1), missed | ss_cold | same |
-| model SNDR less transistor SNDR on the 64-sample record, noise off | at most 2 dB | 0.79 dB (58.34 against 57.55 dB) | tt | model and extracted core |
-| controller bench around the model (sarbench), 2074 conversions | 0 failures | 0 | | RTL in Verilator |
-| unknown outputs after reset (reset, Icarus) | 0 | 0 | | RTL and routed netlist |
-| setup slack of the routed controller, 5 % derate | at least 0 ns | +0.029 ns | slow | OpenROAD, sky130hd |
-| hold slack of the routed controller, 5 % derate | at least 0 ns | +0.257 ns | fast | OpenROAD, sky130hd |
-| route violations | 0 | 0 | | OpenROAD, sky130hd |
-| CPU per simulated conversion (budget 10 s) | | 40.5 s | tt | sine64, eight chunk runs beside the corner runs on 8 cores (25.5 s with make sine64 alone in a fresh clone of 3c8dbeb) |
-| CI wall time (limit 30 min on 8 cores) | | 1193 s (19.9 min) | | .ci/run |
-| CI CPU time (limit 150 min) | | 8329 s (138.8 min) | | .ci/run |
+| model SNDR near Nyquist, 4096 samples at 4.998 MHz, every noise term on, 8 seeds a corner (7c054ef) | at least 56 dB | 57.1 dB at tt, 50.0 dB (55.2 dB at best), missed | ss_cold | model from blocks with the extracted core |
+| model abs(DNL) from code density over 1024 codes, same runs | at most 0.5 LSB | 0.27 LSB at tt, 0.49 LSB at ss_hot, 9.60 LSB (6 of 8 seeds under 0.25 LSB), missed | ss_cold | same |
+| model SNDR less transistor SNDR on the 64-sample record, noise off (7c054ef) | at most 2 dB | 0.60 dB (58.34 against 57.74 dB) | tt | model and extracted core |
+| controller bench around the model (sarbench), 2074 conversions (7c054ef) | 0 failures | 0 | | RTL in Verilator |
+| unknown outputs after reset (reset, Icarus) (7c054ef) | 0 | 0 | | RTL and routed netlist |
+| setup slack of the routed controller, 5 % derate (7c054ef) | at least 0 ns | +0.029 ns | slow | OpenROAD, sky130hd |
+| hold slack of the routed controller, 5 % derate (7c054ef) | at least 0 ns | +0.257 ns | fast | OpenROAD, sky130hd |
+| route violations (7c054ef) | 0 | 0 | | OpenROAD, sky130hd |
+| CPU per simulated conversion (budget 10 s) (7c054ef) | | 50.3 s | tt | sine64, eight chunk runs beside the corner runs on 8 cores (25.5 s with make sine64 alone in a fresh clone of 3c8dbeb) |
+| CI wall time (limit 30 min on 8 cores) (7c054ef) | | 2132 s (35.5 min), over | | .ci/run |
+| CI CPU time (limit 150 min) (7c054ef) | | 13657 s (227.6 min), over | | .ci/run |
 
-The conv16 rows come from `signoff sim` runs of conv16 on commit 995b857,
-with the post-route controller delays (doc/design_notes.rst, 5.7); the
-model rows from `signoff sim` of the model bench with two mismatch samples
-at each corner on commit 5b612da (CI runs eight); the agreement from the
-64-sample record of cf6462c (design notes 4.1); the controller rows from
-`make rtl` and the logic benches on commit 5594c81. The power row predates
-the routed controller: OpenSTA on the routed netlist with its parasitics
-gives 0.485 mW for the logic on the 10 MS/s test stimulus, against 0.247 mW
-synthesised, so the total rises to about 0.82 mW (design notes 5.5).
+The rows marked 7c054ef come from the CI run of that commit (`.ci/run` in a
+clean clone with an empty HOME): the 64-sample record, power, conv16, the
+model and the controller rows. In that run the settle bench stopped at
+ss_hot with a time step too small (doc/design_notes.rst, 2.12), so the
+settling row is from the run of 3c8dbeb. The model's agreement is the
+difference of the model, with its noise terms off, and the transistors on
+the same 64 samples and instants.
 
 ![Spectrum of the 64-sample record at tt, from the same run](doc/sine64_spectrum.png)
 
 Rows that are not met, and parts of the specification that are not built
 yet, are listed in signoff/pending with their reasons and figures: the
-model's SNDR and DNL at ss_cold, the CPU per conversion and the 12.5 MS/s
-window at ss_cold. The model's SNDR at ss_cold is held by the sampler's
+model's SNDR and DNL at ss_cold, the planted fault that model_dnl cannot
+judge while it misses, the CPU per conversion, the CI time and the
+12.5 MS/s window at ss_cold. The model's SNDR at ss_cold is held by the sampler's
 held error from the top-switch kick, which also gives the third harmonic of
 the transistor record at tt (doc/design_notes.rst, 4.1 and 4.2). The
 conversion error at ff_cold is inside its limit but 0.02 LSB above the
