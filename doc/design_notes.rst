@@ -339,6 +339,17 @@ read 0.0307 LSB, against 0.031 LSB before the routed delays (CI run of
 3c8dbeb). The deck keeps gear and takes the larger gmin, the smaller change;
 a run with a 1e12 ohm shunt on every node had not ended when it was chosen.
 
+2.13 CI over its time budget
+----------------------------
+The CI runs of 7c054ef and a331f1c took 2132 s and 1936 s on 8 cores, and
+227.6 and 206.0 CPU-minutes, against 30 minutes and 150 CPU-minutes; the
+run of 3c8dbeb took 1193 s and 138.8. The model bench and its planted fault
+add 64 runs (462 s of CPU in the block decks of the 32 model runs of
+7c054ef), and a transistor conversion rose from 40.5 s to 46 to 50 s of CPU
+once the routed controller's delays came into the converter benches. Its
+cause within ngspice is not traced, nothing has been cut yet, and the miss
+stays listed (signoff/pending, ci-time).
+
 3. Layout
 =========
 

@@ -80,10 +80,11 @@ corner is named where a row runs at all four.
 | hold slack of the routed controller, 5 % derate (7c054ef) | at least 0 ns | +0.257 ns | fast | OpenROAD, sky130hd |
 | route violations (7c054ef) | 0 | 0 | | OpenROAD, sky130hd |
 | CPU per simulated conversion (budget 10 s) (7c054ef) | | 50.3 s | tt | sine64, eight chunk runs beside the corner runs on 8 cores (25.5 s with make sine64 alone in a fresh clone of 3c8dbeb) |
-| CI wall time (limit 30 min on 8 cores) (7c054ef) | | 2132 s (35.5 min), over | | .ci/run |
-| CI CPU time (limit 150 min) (7c054ef) | | 13657 s (227.6 min), over | | .ci/run |
+| CI wall time (limit 30 min on 8 cores) (a331f1c) | | 1936 s (32.3 min), over | | .ci/run |
+| CI CPU time (limit 150 min) (a331f1c) | | 12360 s (206.0 min), over | | .ci/run |
 
-The rows marked 7c054ef come from the CI run of that commit (`.ci/run` in a
+The CI times are from the run of a331f1c, whose only bench change is the
+settle deck's gmin. The rows marked 7c054ef come from the CI run of that commit (`.ci/run` in a
 clean clone with an empty HOME): the 64-sample record, power, conv16, the
 model and the controller rows. In that run the settle bench stopped at
 ss_hot with a time step too small (doc/design_notes.rst, 2.12), so the
@@ -96,8 +97,9 @@ the same 64 samples and instants.
 Rows that are not met, and parts of the specification that are not built
 yet, are listed in signoff/pending with their reasons and figures: the
 model's SNDR and DNL at ss_cold, the planted fault that model_dnl cannot
-judge while it misses, the CPU per conversion, the CI time and the
-12.5 MS/s window at ss_cold. The model's SNDR at ss_cold is held by the sampler's
+judge while it misses, the CPU per conversion and the CI time. At ss_cold
+and 12.5 MS/s every conversion overruns its window and is cut with LATE set,
+although the stretch row is met (doc/design_review.rst, L4). The model's SNDR at ss_cold is held by the sampler's
 held error from the top-switch kick, which also gives the third harmonic of
 the transistor record at tt (doc/design_notes.rst, 4.1 and 4.2). The
 conversion error at ff_cold is inside its limit but 0.02 LSB above the
