@@ -112,7 +112,8 @@ let edgeb_p  = 1
 let edgeb_n  = 1
 let wait_p   = 1
 
-tran 2p 20n
+* a 20 ps largest step moved t_decide by 2 ps at ss_cold against 2 ps steps
+tran 2p 20n 0 20p
 
 * decision, clkc to valid
 meas tran decide_p trig v(clkcp) val=$&half rise=1 targ v(validp) val=$&half rise=1

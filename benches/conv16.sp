@@ -60,8 +60,13 @@ vper per_v 0 dc {per}
 
 * KLU factors this large matrix faster than the default solver. The largest
 * step of 1 ns cut the CPU of sine64 at tt by about 5 % and left its SNDR and
-* conversion time in place (design notes, 2.9).
-.option klu
+* conversion time in place (design notes, 2.9). The XSPICE devices cut trtol
+* to 1 for the whole circuit, and xtrtol=3 gives back part of the default 7
+* for about half the CPU (design notes, 2.14). The settling residue, which
+* moves with the tolerance, comes from the settle bench at reltol 1e-4.
+* pivrel is ten times the default, because with the default pivoting a run
+* at ss_hot stopped with a time step too small (design notes, 2.15).
+.option klu xtrtol=3 pivrel=1e-2
 
 .control
 set wr_singlescale

@@ -77,7 +77,8 @@ vbn0   bn0    0      dc 0 ac 1
 * a fresh transient from the precharged operating point, so no decision
 * carries charge into the next, and the mismatch sample stays the same for
 * the whole run. The search starts at +-200 mV and halves 16 times (6 uV).
-* outn falls when inp is above inn plus the offset.
+* outn falls when inp is above inn plus the offset. A 20 ps largest step
+* moved the offset by one search step (6 uV) against 5 ps steps.
 .control
 set numdgt = 12
 
@@ -104,7 +105,7 @@ foreach edge $low $high
   let minus = $common - $edge/2
   alter vinp dc = plus
   alter vinn dc = minus
-  tran 5p 2.5n
+  tran 5p 2.5n 0 20p
   let decision = v(outp)[length(v(outp))-1] - v(outn)[length(v(outn))-1]
   if (decision gt 0) eq ($edge gt 0)
     let bracket = $bracket + 1
@@ -121,7 +122,7 @@ if $bracket = 2
     let minus = $common - $middle/2
     alter vinp dc = plus
     alter vinn dc = minus
-    tran 5p 2.5n
+    tran 5p 2.5n 0 20p
     let decision = v(outp)[length(v(outp))-1] - v(outn)[length(v(outn))-1]
     if decision gt 0
       set high = "$middle"

@@ -16,6 +16,9 @@ lizard-tick settle: DAC settling residue at each decision, converged tolerance
 * controller's delays, ss_hot stopped at 143 ns with a time step too small on
 * the VDD pin's board node
 .option gmin=1e-11
+* pivrel ten times the default: with gmin alone the deck stopped at ss_hot
+* again once the delay cell's latch was redrawn (design notes, 2.15)
+.option pivrel=1e-2
 
 * ---------------------------------------------------------------------------
 * Supplies, inputs and loads

@@ -79,7 +79,8 @@ xldn done lt_pin_load
 xllt late lt_pin_load
 
 .save {saves}
-.option klu
+* solver settings of conv16.sp (design notes, 2.14)
+.option klu xtrtol=3 pivrel=1e-2
 .control
 set wr_singlescale
 set wr_vecnames

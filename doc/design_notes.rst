@@ -305,7 +305,8 @@ conversion time from 36.370 to 36.347 ns, for about 5 % less CPU, so conv16,
 sine64 and settle use it. xtrtol, which undoes the tightening that XSPICE
 devices force on the whole circuit, moved SNDR by +0.35 dB at 3 (57.71 dB)
 and, together with the 1 ns step, by -2.2 dB at 7 (59.14 against 61.35 dB, on
-the sampler before its lag fix), so it is not used. KLU was already in use.
+the sampler before its lag fix), so it was not used then; 2.14 takes it at 3
+after a comparison with a tighter run. KLU was already in use.
 
 2.10 Mismatch bench behind the valid detector's ports
 -----------------------------------------------------
@@ -349,6 +350,111 @@ add 64 runs (462 s of CPU in the block decks of the 32 model runs of
 once the routed controller's delays came into the converter benches. Its
 cause within ngspice is not traced, nothing has been cut yet, and the miss
 stays listed (signoff/pending, ci-time).
+
+2.14 Solver tolerance of the long converter runs
+------------------------------------------------
+A profile of 4.3 conversions of conv16 at tt (commit bb191be) counted 18964
+time points, 6091 of them rejected, 70420 Newton iterations, and 72 % of the
+CPU in device evaluation. An iteration limit of 20 or 40 left every count in
+place, so the rejections come from the truncation-error test, and 150 ps
+bridge edges in place of the routed ones cut the iterations by 2 %. The
+XSPICE devices set trtol to 1 for the whole circuit, and xtrtol sets it back
+(xtrtol takes whole numbers only: 3.5 ran as 3). sine64 at tt was run with
+xtrtol 3, 4 and 7 and as a reference at reltol 1e-4 and xtrtol 7, each from
+commit 904860a with only its option line changed, in 8 chunks on 8 cores:
+
+.. list-table::
+   :header-rows: 1
+
+   * - setting
+     - codes off the reference
+     - SNDR
+     - longest conversion
+     - CPU a conversion
+   * - trtol 1, as XSPICE sets it
+     - 1 of 64
+     - 57.89 dB
+     - 39.33 ns
+     - 52.6 s
+   * - xtrtol 3
+     - 4 of 64
+     - 58.01 dB
+     - 39.48 ns
+     - 36.5 s
+   * - xtrtol 4
+     - 10 of 64
+     - 57.56 dB
+     - 39.65 ns
+     - 22.8 s
+   * - xtrtol 7
+     - 14 of 64
+     - 56.34 dB
+     - 39.34 ns
+     - 18.2 s
+   * - reference, reltol 1e-4 and xtrtol 7
+     - none
+     - 57.86 dB
+     - 39.31 ns
+     - 59.5 s
+
+Every code off the reference is off by one. The CPU figures ran beside
+other simulations and scatter by about a fifth; on the 4.3-conversion
+profile xtrtol 3 took 43236 iterations and 88.6 s against 70420 and 164 to
+186 s. xtrtol 7 lost 1.5 dB and the model's agreement (2.77 dB), xtrtol 4
+a third of a dB with ten codes off, so conv16 and sine64 run at xtrtol 3.
+At that setting conv16 at ss_hot and 12.5 MS/s stopped at 240 ns with a
+time step too small, which 2.15 follows. The settling residue, which moves
+with the tolerance, still comes from the settle bench at reltol 1e-4 with
+trtol 1.
+
+comp_delay and mismatch ran with a largest step of 2 and 5 ps, which their
+tran steps set. With 20 ps, t_decide at ss_cold moved from 1.1250 to
+1.1232 ns in a sixth of the time, and the offsets of two seeds at ss_cold
+moved by at most one search step (6 uV) in a third of the time; both take it.
+
+2.15 Time step too small, again
+-------------------------------
+After the latch of 4.3 was redrawn, the settle deck at ss_hot stopped at
+143 ns again, with gmin at 1e-11, and conv16 at ss_hot and 12.5 MS/s at
+xtrtol 3 stopped at 240 ns. Both report a step of 1.25e-21 s on the VDD
+pin's board node, an eighth of the smallest step that a 1 ns largest step
+allows (1e-20 s). At such a step the 100 nF board capacitor puts about
+1e13 S on its node against 1e-11 S of gmin elsewhere. Both decks were run
+again from the stopped runs' netlists, with one change each:
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - settle, ss_hot
+     - conv16, ss_hot, 12.5 MS/s
+   * - none
+     - stops at 143.228 ns
+     - stops at 240.2 ns
+   * - pivrel 1e-2, ten times the default
+     - runs, 0.0304 LSB
+     - runs, 0.851 LSB
+   * - the default solver in place of KLU
+     - runs, 0.0307 LSB, 1.7 times the CPU
+     - not run
+   * - trapezoidal integration
+     - runs, 0.0310 LSB
+     - not run
+   * - rshunt 1e12
+     - runs, 0.0306 LSB
+     - runs
+   * - gmin 1e-11
+     - stops (the deck already had it)
+     - runs, 0.846 LSB
+   * - delmin 1e-15
+     - stops at the same instant
+     - stops at the same instant
+
+The default solver and stricter pivoting both run through, so the stop is
+taken to be KLU's pivoting on that ill-scaled matrix; the other changes
+only move the time points. conv16, sine64 and settle now take pivrel 1e-2,
+and settle keeps its gmin. Neither figure moved beyond the scatter of the
+runs that did not stop (0.0307 LSB in the CI run of a331f1c; 0.846 LSB).
 
 3. Layout
 =========
@@ -631,20 +737,35 @@ conductance and the channel charge free of the level; it is a new block
 with its own start-up and stress checks and was not built. The row stays
 listed with 54.9 dB at seed 1 as its best figure with the design as it is.
 
-4.3 Delay-cell wait short at ss_cold, seed 2
---------------------------------------------
-The timing deck at ss_cold with seed 2 reads a wait of 0.76 ns from step to
-clkc, where seed 1 reads 2.47 ns and core_wait gives 2.34 ns without
-mismatch. clkc falls after valid and rises again 0.76 ns after step, so the
-starved stage was timed from valid falling and not from the replica. The C9
-plate then has 2.6 LSB of a C8 step left at the next decision, and the model
-gives a DNL of 5.4 LSB with 25 missing codes. The mismatch of the replica's
-level detectors is suspected. The delay cell's own row (core_wait) runs
-without mismatch, so the model bench is the first run of the drawn cell with
-mismatch. The CI run of commit 7c054ef, with eight seeds, finds seed 8 the
-same way: a wait of 0.66 ns, 52 missing codes and a DNL of 9.60 LSB, while
-the six other seeds wait 2.2 to 2.5 ns and stay at or under 0.24 LSB. The
-cause is not traced, no change has been tried yet, and the row stays listed.
+4.3 Delay-cell wait short at ss_cold, seeds 2 and 8
+---------------------------------------------------
+The timing deck at ss_cold with seed 2 read a wait of 0.76 ns from step to
+clkc, where seed 1 read 2.47 ns and core_wait gives 2.34 ns without
+mismatch, and the CI run of commit 7c054ef found seed 8 the same way
+(0.66 ns). The C9 plate then had part of a C8 step left at the next
+decision, and the model gave a DNL of 5.4 and 9.6 LSB with 25 and 52
+missing codes. The delay cell's own row (core_wait) runs without mismatch,
+so the model bench was the first run of the drawn cell with mismatch.
+
+The timing deck of seed 8 was run again with the cell's inner nodes saved.
+Within the 0.6 ns valid pulse, the latch's input stage (two 0.84 um PMOS in
+series) raised heldb only to 0.8 V, held had hardly moved when valid fell,
+and the keeper restored the old value. The starter then compared the
+replica with the old level and released the starved stage at once, the
+failure of 3.6 with mismatch in place of coupling. The input stage is now
+twice as wide (1.68 um PMOS, 0.84 um NMOS). With the extracted netlist of
+seed 8 edited the same way, the deck took the new value with valid pulses
+down to 0.3 ns, where the old sizes lost it at 0.5 ns.
+
+The first redraw (commit 904860a) split the NMOS strip, so that the
+keeper's NMOS stayed at the minimum. The split moved the upper pair's nets
+between the pairs, core_wait at ss_cold fell from 2.343 to 2.290 ns, and
+the model at ss_hot with seed 7 read a DNL of 0.504 LSB, at code 768 with
+0.117 LSB of the C8 step left at the next decision. The strip is now kept
+whole at 0.84 um, so the keeper's NMOS is as wide as the input stage's and
+the cell keeps its old outline and wiring (core_wait 2.339 ns). `signoff
+sim` of the model bench with eight seeds then read a DNL of 0.09 to
+0.24 LSB with no missing codes at ss_cold and 0.18 to 0.49 LSB at ss_hot.
 
 4.4 Block decks over their CPU budget
 -------------------------------------

@@ -6,7 +6,7 @@ The plan was reviewed before any circuit was drawn, by reading it against the
 specification (faults F1 to F7), and a second reading added two more cases
 (R1, R2). A review of the first cut's results added R3 to R10, the crossing
 points added R11 and R12, and the extracted-core record R13. Bring-up of the
-transistor-level converter found four more (S1 to S4), the logic closure
+transistor-level converter found five more (S1 to S5), the logic closure
 through the flow five (L1 to L5) and the behavioural model three (M1 to M3).
 The table below
 gives each finding with its failing case, its severity, the fix or the
@@ -303,6 +303,17 @@ for the crossing points, except where a row says otherwise.
        corners (design notes, 2.10).
      - mismatch in CI at all four corners with 8 seeds; the crossing points.
      - fixed (25.6 mV and 0.249 LSB at worst, ff_cold)
+   * - S5
+     - Long converter runs stopped with a time step too small on the VDD
+       pin's board node: settle at ss_hot (twice, once with gmin raised) and
+       conv16 at ss_hot and 12.5 MS/s. The row then has no figure and CI
+       fails.
+     - medium, CI
+     - pivrel 1e-2 in conv16, sine64 and settle, after both stopped decks
+       ran through with it and with the default solver (design notes, 2.12
+       and 2.15).
+     - every converter bench at every corner in CI.
+     - fixed; a stop of this kind still fails its row
    * - L1
      - With valid timed at the shortest ff_cold bit cycle (2.36 ns), the
        routed controller missed setup at ss_100C_1v60 by 0.37 ns, from the
@@ -365,17 +376,19 @@ for the crossing points, except where a row says otherwise.
      - open, listed in signoff/pending with three attempts recorded; best
        54.9 dB
    * - M2
-     - At ss_cold with seeds 2 and 8 the delay cell waits 0.76 and 0.66 ns
+     - At ss_cold with seeds 2 and 8 the delay cell waited 0.76 and 0.66 ns
        after a step where the other seeds wait 2.2 to 2.5 ns, so the C9
-       plate has part of its step left at the next decision (2.6 LSB at
-       seed 2) and the model reads a DNL of 5.4 and 9.6 LSB with 25 and 52
-       missing codes.
+       plate had part of its step left at the next decision and the model
+       read a DNL of 5.4 and 9.6 LSB with 25 and 52 missing codes. The
+       latch that holds the replica level did not take its new value within
+       the valid pulse under mismatch, and its keeper restored the old one.
      - high, the DNL row at ss_cold
-     - None yet. The starved stage was timed from valid falling; mismatch
-       in the replica's level detectors is suspected (design notes, 4.3).
+     - The latch's input stage at twice the width, on the old outline
+       (design notes, 4.3).
      - model at every corner with eight seeds (model_dnl); the timing deck
        prints t_wait_ns. core_wait runs without mismatch.
-     - open, listed in signoff/pending; no change tried yet
+     - fixed: 0.09 to 0.24 LSB at ss_cold; ss_hot is the closest corner,
+       0.49 LSB at seed 7 with 0.12 LSB of a C8 step left
    * - M3
      - The model bench's block decks cost 6.9 s of CPU at tt on an idle
        share of the machine and 10.6 s beside three other benches, against

@@ -950,9 +950,10 @@ def upper_rows():
 
     # held between the selectors, so its latch node stays light
     pair(rows, p(0.42, ["ab", "changed", "aa"], ["heldb", "held"]), n(0.42, ["ab", "changed", "aa"], ["held", "heldb"]))
-    pair(rows, p(1.68, ["vdd", None, "heldb"], ["aa", "validb"]), n(0.84, ["vss", None, "heldb"], ["aa", "valid"]))
+    pair(rows, p(1.68, ["vdd", None, "heldb"], ["aa", "validb"]),
+         n(0.84, ["vss", None, "heldb", None, "vss"], ["aa", "valid", "validb", "held"]))
     pair(rows, p(0.42, ["vdd", None, None, "heldb"], ["sample_d", "valid", "held"]),
-         n(0.42, ["vss", None, "heldb", "vss"], ["held", "validb", "sample_d"]))
+         n(0.42, ["heldb", "vss"], ["sample_d"]))
     pair(rows, p(0.84, ["held", "vdd"], ["heldb"]), n(0.42, ["held", "vss"], ["heldb"]))
     pair(rows, p(0.42, ["ba", "same", "bb"], ["heldb", "held"]), n(0.42, ["ba", "same", "bb"], ["held", "heldb"]))
 
