@@ -82,7 +82,7 @@ SINE64_RUN := build/sine64/spec/sine64/tt
 
 sine64: all
 	@rm -rf build/sine64; mkdir -p build
-	@echo "sine64: 64 samples in 8 chunks of 9 conversions at tt, one ngspice run a core"
+	@echo "sine64: 64 samples in 4 chunks of 17 conversions at tt, one ngspice run a core"
 	@$(SIGNOFF) sim $(CONFIG) sine64 --corner tt --out build/sine64 > build/sine64.log 2>&1 & \
 	run=$$!; \
 	tail --pid=$$run -n +1 -F $(SINE64_RUN)/progress.log 2>/dev/null; \

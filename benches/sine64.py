@@ -2,9 +2,9 @@
 # ============================================================================
 # sine64.py   coherent 64-sample sine through the whole converter
 # ============================================================================
-"""Converts 64 samples of a 13-cycle sine at -0.5 dBFS in eight chunks.
+"""Converts 64 samples of a 13-cycle sine at -0.5 dBFS in four chunks.
 
-Each chunk is one ngspice run of nine conversions, of which the first warms
+Each chunk is one ngspice run of 17 conversions, of which the first warms
 the circuit up and is discarded. The chunks run side by side, one thread each.
 """
 
@@ -34,7 +34,7 @@ from lizard_tick.plots import plot_spectrum  # noqa: E402
 # ---------------------------------------------------------------------------
 SAMPLES   = 64
 CYCLES    = 13
-CHUNK     = 8
+CHUNK     = 16
 PERIOD    = 100e-9
 TRACK     = 25e-9
 FS        = 1 / PERIOD
@@ -53,7 +53,7 @@ FAULT     = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) 
 
 
 def bench_body(chunk):
-    """Stimulus of one chunk: its first sampling edge is global sample 8 * chunk - 1."""
+    """Stimulus of one chunk: its first sampling edge is global sample CHUNK * chunk - 1."""
     start = (CHUNK * chunk - 1) * PERIOD
     phase = (360.0 * FIN * start) % 360.0
     loads = "\n".join(f"xl{bit} d{bit} lt_pin_load" for bit in range(10))

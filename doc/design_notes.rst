@@ -411,6 +411,16 @@ comp_delay and mismatch ran with a largest step of 2 and 5 ps, which their
 tran steps set. With 20 ps, t_decide at ss_cold moved from 1.1250 to
 1.1232 ns in a sixth of the time, and the offsets of two seeds at ss_cold
 moved by at most one search step (6 uV) in a third of the time; both take it.
+The model's comparator deck took the same step after `signoff sim` of the
+model at ss_cold with eight seeds read the same SNDR and DNL ranges and
+decision times within 10 ps, at 1.2 s of CPU against 3.2 s a run.
+
+The CI run of 39d70c0, with these settings, took 1555 s and 147.7
+CPU-minutes, under the limits of 30 minutes and 150 but by 2.3 minutes.
+sine64 then read 31.2 s of CPU a conversion, against 46.2 s in the run of
+a331f1c. For more margin, sine64 now runs four chunks of 17 conversions in
+place of eight of 9, which saves four warm-up conversions, and the model
+bench takes the comparator step above.
 
 2.15 Time step too small, again
 -------------------------------

@@ -142,7 +142,7 @@ figures from 5502026, areas from 3c8dbeb).
 
 The set-up command installs the Python packages of requirements.txt into
 .venv, which the Makefile puts first on PATH. The main job then converts the
-coherent 64-sample sine (13 cycles, -0.5 dBFS) at typical in eight chunks,
+coherent 64-sample sine (13 cycles, -0.5 dBFS) at typical in four chunks,
 one ngspice run a core, prints a line as each chunk ends, and writes its
 spectrum to doc/sine64_spectrum.png:
 
