@@ -7,14 +7,13 @@ import sys
 from matplotlib.figure import Figure
 
 # Worst of 16 conversions (conv16 t_conv_max_ns) at 10 MS/s. The corners are
-# from the signoff sim runs of conv16 on commit 995b857 with the routed
-# controller (design notes 5.7), the crossing points from the run of 8d485cf
-# in doc/crossings.rst, before the routed controller.
+# from the CI run of commit 94effad, the crossing points from the run of
+# 8d485cf in doc/crossings.rst, before the routed controller.
 CORNERS = [
-    ("tt",      39.4),
-    ("ss_cold", 62.9),
-    ("ss_hot",  59.6),
-    ("ff_cold", 28.0),
+    ("tt",      39.5),
+    ("ss_cold", 63.2),
+    ("ss_hot",  59.8),
+    ("ff_cold", 28.2),
 ]
 CROSSINGS = [
     ("ss_cold_rc_low",     54.351),

@@ -153,8 +153,8 @@ every word is loaded late.
 
 The timing figures are given in the table below. The conversion time is the
 worst of 16 conversions, from the falling edge at the SAMPLE source to DONE
-rising, with the extracted core and the routed controller, in the conv16 runs
-of section 5.1 (commit 995b857). The other figures are from the two tt runs
+rising, with the extracted core and the routed controller, in the CI run of
+section 5 (commit 94effad). The other figures are from the two tt runs
 above, before the routed controller.
 
 .. list-table::
@@ -165,7 +165,7 @@ above, before the routed controller.
      - value
      - limit
    * - conversion time, tt / ss_cold / ss_hot / ff_cold
-     - 39.4 / 62.9 / 59.6 / 28.0 ns
+     - 39.5 / 63.2 / 59.8 / 28.2 ns
      - at most 70 ns
    * - SAMPLE high time in the converter benches
      - 25 ns at 10 MS/s, 20 ns at 12.5 MS/s
@@ -186,8 +186,8 @@ risen rather than on the rising edge itself.
 
 The worst conversion time at each corner and at each crossing point of
 section 5.5 is plotted below (doc/conversion_time.py, with the figures typed
-in from those runs and from doc/crossings.rst, whose crossing points ran
-before the routed controller). At ss_cold the conversion ends 2.9 ns past
+in from that run and from doc/crossings.rst, whose crossing points ran
+before the routed controller). At ss_cold the conversion ends 3.2 ns past
 the 60 ns that the 12.5 MS/s stretch leaves after a 20 ns SAMPLE high time,
 so every word there is cut with LATE set; at 10 MS/s every corner ends
 inside its window.
@@ -201,14 +201,15 @@ Corners are tt (1.80 V, 27 C, typical passives), ss_cold (1.71 V, -40 C,
 resistors and capacitors high), ss_hot (1.71 V, 85 C, resistors low,
 capacitors high) and ff_cold (1.89 V, -40 C, resistors and capacitors low).
 VREF is 1.6 V at every corner. Unless a table names another run, the figures
-are from the CI runs (.ci/run in a clean clone) of commits 5502026 and
-3c8dbeb, which have the same circuits and benches. The SNDR, error, power
-and mismatch figures are from 3c8dbeb. "Extracted core" means that
+are from the CI run of commit 94effad (.ci/run in a clean clone with an
+empty HOME, `signoff run` on both configurations), copied from its bench
+logs. "Extracted core" means that
 lt_comparator, lt_valid and lt_delay are simulated from the netlists
 extracted from their layout, with capacitance only, while every other block
 is a SPICE schematic of kit devices with junction areas and estimated wire
-loads. The controller runs in d_cosim with the delays of the corner's
-Liberty.
+loads. The controller runs in d_cosim with the routed delays of the
+corner's Liberty. The converter benches run at xtrtol 3 (design notes,
+2.14).
 
 5.1 Converter
 -------------
@@ -224,20 +225,14 @@ with the extracted core.
      - value
      - limit
    * - SNDR, 64 samples, 2.03 MHz, -0.5 dBFS, tt
-     - 57.6 dB
+     - 57.4 dB
      - at least 55 dB
    * - missing bits, same record
      - 0
      - 0
 
 The figures of the 16-conversion record and the settling bench at each
-corner are given in the table below, with the extracted core. The error,
-12.5 MS/s and dec-slack rows are from ``signoff sim`` runs of conv16 on
-commit 995b857, with the controller's routed delays (design notes 5.7). The
-reference error is from ``signoff sim`` runs of conv16 on commit cf6462c,
-before the routed delays, and the settling residue from ``signoff sim`` runs
-of settle on commit 8d485cf, whose circuits and settle bench are those of
-cf6462c.
+corner are given in the table below, with the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -250,33 +245,33 @@ cf6462c.
      - ff_cold
      - limit
    * - error after best-fit offset and gain, 16 samples (LSB)
-     - 0.85
-     - 1.13
-     - 0.72
-     - 1.52
+     - 0.69
+     - 1.10
+     - 0.70
+     - 1.47
      - at most 2
    * - same at 12.5 MS/s, stretch (LSB)
-     - 0.93
-     - 1.90, 16 of 16 cut
+     - 0.86
+     - 1.87, 16 of 16 cut
      - 0.85
-     - 1.34
+     - 1.27
      - at most 2
    * - reference error at a decision, scaled by abs(Dp - Dn) / 512 (LSB)
-     - 0.078
-     - 0.062
-     - 0.065
-     - 0.103
+     - 0.074
+     - 0.064
+     - 0.067
+     - 0.096
      - at most 0.25
    * - DAC settling residue at a decision, reltol 1e-4 (LSB)
      - 0.034
      - 0.036
-     - 0.031
+     - 0.030
      - 0.036
      - at most 0.25
    * - lead of dec over the controller clock less its dec setup (ns)
-     - 0.54
-     - 0.08
-     - 0.35
+     - 0.55
+     - 0.09
+     - 0.37
      - 0.45
      - at least 0
 
@@ -295,9 +290,7 @@ below.
 -----------------------------
 
 The figures of the comparator and the delay cell inside the converter are
-given in the table below, with the extracted core. They are from
-``signoff sim`` runs of comp_delay, comp_noise and startup on the sources of
-commit cf6462c, whose worst values equal those of the CI runs.
+given in the table below, with the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -313,7 +306,7 @@ commit cf6462c, whose worst values equal those of the CI runs.
      - 0.50
      - 1.12
      - 0.80
-     - 0.34
+     - 0.33
      - at most 2
    * - comparator input-referred noise, .noise estimate (mV rms)
      - 0.36
@@ -322,7 +315,7 @@ commit cf6462c, whose worst values equal those of the CI runs.
      - 0.32
      - at most 1
    * - delay-cell bias start-up after a 10 us supply ramp (ns)
-     - 189
+     - 188
      - 406
      - 308
      - 96
@@ -345,11 +338,8 @@ operating point, integrated over 1/(2 t_int), because ngspice has no
 periodic noise analysis.
 
 The drawn cells are also checked alone in signoff/lt_core.toml, at tt and
-the two process extremes, and passed DRC and LVS in the CI runs. Their
-figures with the extracted cells are given in the table below, from
-``signoff sim`` runs of core_comp, core_valid and core_delay on the sources
-of commit cf6462c. The ss_cold and ff_cold values equal those of the CI run
-of 5502026.
+the two process extremes, and passed DRC and LVS in the same CI run. Their
+figures with the extracted cells are given in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -379,11 +369,9 @@ of 5502026.
 5.3 Sampler
 -----------
 
-The sampler's figures are given in the table below. They are from
-``signoff sim`` runs of track and lag on the sources of commit cf6462c, whose
-worst values equal those of the CI runs. The sampler, drivers and arrays are
-schematics. The lag is that of the charge held on the array behind the
-top-switch gate's mid-rail crossing, at a 50 mV/ns input slope.
+The sampler's figures are given in the table below. The sampler, drivers
+and arrays are schematics. The lag is that of the charge held on the array
+behind the top-switch gate's mid-rail crossing, at a 50 mV/ns input slope.
 
 .. list-table::
    :header-rows: 1
@@ -405,14 +393,14 @@ top-switch gate's mid-rail crossing, at a 50 mV/ns input slope.
      - 0.025
      - 0.061
      - 0.041
-     - 0.016
+     - 0.015
      - at most 0.064
    * - top-plate gain at mid-scale
      - 0.861
      - 0.886
      - 0.884
      - 0.829
-     -
+     - 
    * - lowest top plate over both SAMPLE edges near Nyquist (V)
      - 0.236
      - 0.161
@@ -422,7 +410,7 @@ top-switch gate's mid-rail crossing, at a 50 mV/ns input slope.
    * - highest top plate over both SAMPLE edges near Nyquist (V)
      - 1.595
      - 1.567
-     - 1.593
+     - 1.592
      - 1.617
      - at most 2.0
    * - time with an input gate and a driver conducting together (ns)
@@ -447,8 +435,8 @@ of both arrays given its own random draw. Their figures are given in the table b
      - sigma at a corner
      - limit
    * - comparator input-referred offset (extracted core)
-     - 25.6 mV (ff_cold)
-     - 12.4 to 14.3 mV
+     - 25.8 mV (ff_cold)
+     - 12.4 to 14.4 mV
      - at most 30 mV
    * - DNL estimated from the bit weights of both arrays (schematic)
      - 0.249 LSB (ff_cold)
@@ -473,10 +461,9 @@ stays a listed miss (doc/design_review.rst, R12).
 
 The figures of the behavioural model near Nyquist and from code density
 over all 1024 codes (256 hits a code) are given in the table below, each as
-the range over the eight mismatch samples at a corner. They come from the
-CI run of commit 7c054ef (.ci/run in a clean clone, `signoff run
-signoff/lizard-tick.toml`). The specification asks for at least 56 dB and
-at most 0.5 LSB at the worst corner with mismatch.
+the range over the eight mismatch samples at a corner. The specification
+asks for at least 56 dB and at most 0.5 LSB at the worst corner with
+mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -493,14 +480,14 @@ at most 0.5 LSB at the worst corner with mismatch.
      - 0.72 to 0.87 LSB
      - 0
    * - ss_cold
-     - 50.0 to 55.2 dB
-     - 0.09 to 9.60 LSB
-     - 1.23 to 10.2 LSB
-     - 0 to 52
+     - 54.3 to 55.2 dB
+     - 0.09 to 0.24 LSB
+     - 1.21 to 1.44 LSB
+     - 0
    * - ss_hot
      - 56.5 to 57.3 dB
      - 0.18 to 0.49 LSB
-     - 0.72 to 0.82 LSB
+     - 0.73 to 0.82 LSB
      - 0
    * - ff_cold
      - 60.0 to 60.4 dB
@@ -508,12 +495,12 @@ at most 0.5 LSB at the worst corner with mismatch.
      - 0.32 to 0.44 LSB
      - 0
 
-Both rows miss at ss_cold. The SNDR is held there by the sampler's held
-error at every sample (section 6; design notes 4.2). Samples 2 and 8 read a
-delay-cell wait of 0.76 and 0.66 ns in their timing decks, against 2.2 to
-2.5 ns at the other six, which leaves part of the C9 step at the next
-decision and gives 25 and 52 missing codes (design notes 4.3). Both rows
-stay in signoff/pending.
+The SNDR misses at ss_cold, where it is held by the sampler's held error at
+every sample (section 6; design notes 4.2), and stays in signoff/pending.
+The DNL is met at every corner. It is closest to its limit at ss_hot, where
+the C8 step leaves up to 0.11 LSB at the next decision. Before the delay
+cell's latch was widened (design notes 4.3), samples 2 and 8 at ss_cold read
+a DNL of 5.4 and 9.6 LSB.
 
 .. figure:: model_spectrum.png
 
@@ -601,7 +588,7 @@ sine64.sndr_delta_db. No late conversion occurs in any of these records.
 ========
 
 The power at 10 MS/s and tt, from the 64-sample record of the CI run of
-7c054ef, is given by supply in the table below. The specification's limit is
+94effad, is given by supply in the table below. The specification's limit is
 1.7 mW. Each supply's power is its current through the package into the pin
 times the pin voltage to the chip's VSS, averaged over whole sampling
 periods. The logic's share comes from OpenSTA on the routed netlist with its
@@ -618,7 +605,7 @@ it on the test stimulus (design notes 5.5).
    * - VDD
      - sampler and VCM, comparator, valid detector, delay cell, driver
        predrivers, kit buffers around the controller
-     - 0.238 mW
+     - 0.239 mW
    * - VREF
      - array charge through the driver output devices
      - 0.087 mW
@@ -627,7 +614,7 @@ it on the test stimulus (design notes 5.5).
      - 0.505 mW
    * - total
      - reference charge included
-     - 0.830 mW
+     - 0.832 mW
 
 The VDD share is not split further between the blocks, because they share
 one supply net in the converter runs.
@@ -636,8 +623,7 @@ one supply net in the converter runs.
 =======
 
 Area is reported only. The drawn cells are measured as bounding boxes of
-their layout (layout/lt_core.py on commit cf6462c, the same areas as the CI
-run of 3c8dbeb). The blocks that are not drawn are estimated from their unit
+their layout (layout/lt_core.py, the areas of the CI run of 94effad). The blocks that are not drawn are estimated from their unit
 counts and device sizes, as the table below gives.
 
 .. list-table::
@@ -722,22 +708,23 @@ the converter model (2074 conversions, 0 failures) and the Icarus reset test
 (0 unknown outputs on the RTL and on the routed netlist), and the stock
 OpenROAD flow routes it with no violation and positive setup and hold slack
 at the slow and fast corners with a 5 % derate. The behavioural model meets
-its rows at tt, ss_hot and ff_cold, and agrees with the transistors within
-2 dB on the 64-sample record.
+its DNL row at every corner and its SNDR row at tt, ss_hot and ff_cold, and
+agrees with the transistors within 2 dB on the 64-sample record (0.98 dB).
+The four planted faults (two in circuits, one in the layout, one in the
+logic) are each caught.
 
 The following is not verified or not met.
 
-* The model's SNDR near Nyquist (54.9 dB at best, against 56 dB) and its DNL
-  (5.36 LSB at mismatch sample 2) miss at ss_cold (sections 5.6 and 6). Three
-  changes to the sampler were tried for the SNDR and taken out; no change
-  has been tried yet for the delay cell's wait at sample 2.
+* The model's SNDR near Nyquist misses at ss_cold, 54.3 to 55.2 dB over
+  the eight samples against 56 dB (sections 5.6 and 6). Three changes to the
+  sampler were tried and taken out.
 * At ss_cold the conversion overruns the 60 ns window of the 12.5 MS/s
-  stretch by 2.9 ns, so every word there is cut with LATE set.
-* A simulated conversion costs 50.3 s of CPU against a budget of 10 s, and
-  the CI run of 7c054ef took 35.5 minutes and 227.6 CPU-minutes against 30
-  and 150.
-* The planted fault driver_c9_narrow is not judged, because its row
-  (model_dnl) misses at ss_cold without it.
+  stretch by 3.2 ns, so every word there is cut with LATE set.
+* A simulated conversion costs 22.1 s of CPU in the CI run of 94effad
+  against a budget of 10 s. That run took 21.2 minutes and 118.9
+  CPU-minutes, inside the 30 and 150 allowed.
+* The long converter runs are at xtrtol 3, which puts 4 of 64 codes one off
+  against a run at reltol 1e-4 (design notes 2.14).
 * The crossing point ff_cold_slow_logic gives wrong codes (section 5.5).
 * The transfer error near codes 652 and 370 that sets the worst error at
   ff_cold is not traced (doc/design_notes.rst, 1.16).

@@ -347,9 +347,10 @@ The CI runs of 7c054ef and a331f1c took 2132 s and 1936 s on 8 cores, and
 run of 3c8dbeb took 1193 s and 138.8. The model bench and its planted fault
 add 64 runs (462 s of CPU in the block decks of the 32 model runs of
 7c054ef), and a transistor conversion rose from 40.5 s to 46 to 50 s of CPU
-once the routed controller's delays came into the converter benches. Its
-cause within ngspice is not traced, nothing has been cut yet, and the miss
-stays listed (signoff/pending, ci-time).
+once the routed controller's delays came into the converter benches. The
+cause was the truncation-error test at the trtol of 1 that XSPICE sets, and
+2.14 gives the settings taken. The CI run of 94effad took 1272 s and 118.9
+CPU-minutes, with 22.1 s of CPU a conversion in sine64.
 
 2.14 Solver tolerance of the long converter runs
 ------------------------------------------------

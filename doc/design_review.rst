@@ -90,14 +90,15 @@ for the crossing points, except where a row says otherwise.
      - A transistor-level conversion costing 20 to 40 s of CPU overruns the
        30-minute CI with the record, corners, power and faults.
      - medium, CI time
-     - One sine64 command gives SNDR, missing bits and power, in eight
-       chunks run side by side; decaps as single kit devices with m=; KLU.
+     - One sine64 command gives SNDR, missing bits and power, in four
+       chunks run side by side; decaps as single kit devices with m=; KLU;
+       xtrtol 3 in the converter benches, checked against a run at reltol
+       1e-4 (design notes, 2.14).
      - sine64 prints cpu_per_conversion_s; the README records it and the
-       CI wall time.
-     - open: 50.3 s a conversion with the extracted core and the routed
-       controller in the CI run of 7c054ef (40.5 s before), above the 10 s
-       budget; that run took 35.5 min and 227.6 CPU-min against 30 and 150
-       (signoff/pending, cpu-per-conversion and ci-time)
+       CI wall and CPU time.
+     - CI met: 1272 s and 118.9 CPU-min in the run of 94effad (35.5 min and
+       227.6 CPU-min in the run of 7c054ef). A conversion still costs 22.1 s
+       against the 10 s budget (signoff/pending, cpu-per-conversion)
    * - R1
      - The d_cosim delay taken as a flop's CK-to-Q leaves out the clock
        network and port buffers, so the simulated DAC moves early and a late
@@ -341,13 +342,13 @@ for the crossing points, except where a row says otherwise.
      - met, 0.26 ns worst hold slack (fast)
    * - L4
      - The routed tree and port buffers lengthen every decision (design
-       notes, 5.4), so ss_cold converts in 62.9 ns, past the 60 ns that
+       notes, 5.4), so ss_cold converts in 63.2 ns, past the 60 ns that
        12.5 MS/s leaves, and each word there is cut (design notes, 5.7).
      - medium, the conv_12m5 stretch row
      - None yet. A shallower clock tree or a shorter delay-cell wait would
        buy it back.
      - conv16 at 12.5 MS/s (conv_12m5) at every corner.
-     - open: the stretch row still reads 1.90 LSB at ss_cold, with 16 of 16
+     - open: the stretch row still reads 1.87 LSB at ss_cold, with 16 of 16
        conversions cut
    * - L5
      - DOUT and DONE leave the controller on the same valid edge, and at
@@ -361,9 +362,11 @@ for the crossing points, except where a row says otherwise.
      - the timing diagram's conv16 runs at tt only.
      - open
    * - M1
-     - The model bench at ss_cold gives 50.0 to 55.2 dB near Nyquist over
-       eight seeds (CI run of 7c054ef) against the 56 dB limit. The sampled error of the
-       top-switch kick is 4.1 mV at 0.25 V and 1.64 mV rms there (-59.2 dBc).
+     - The model bench at ss_cold gives 54.3 to 55.2 dB near Nyquist over
+       eight seeds against the 56 dB limit (50.0 dB at worst in the CI run
+       of 7c054ef, before the latch fix of M2). The sampled error of the
+       top-switch kick is 4.0 to 4.3 mV at 0.25 V and 1.61 to 1.69 mV rms
+       there (-59.0 to -59.4 dBc).
      - high, the SNDR row at ss_cold
      - None kept. Three sampler changes were tried at ss_cold and taken
        out: a slower top-switch gate (no gain), the input-gate NMOS doubled
@@ -373,8 +376,8 @@ for the crossing points, except where a row says otherwise.
        (design notes, 4.2).
      - model at every corner with eight seeds (model_sndr_nyquist); lag at
        every corner (lag_worst, lag_spread).
-     - open, listed in signoff/pending with three attempts recorded; best
-       54.9 dB
+     - open, listed in signoff/pending with three attempts recorded; 55.2 dB
+       at the best seed
    * - M2
      - At ss_cold with seeds 2 and 8 the delay cell waited 0.76 and 0.66 ns
        after a step where the other seeds wait 2.2 to 2.5 ns, so the C9
@@ -399,4 +402,5 @@ for the crossing points, except where a row says otherwise.
        offset search (design notes, 4.4).
      - model prints cpu_blocks_s and the CPU of each deck; the CI run of
        7c054ef read 462 s for the 32 runs' decks, about 14 s a run.
-     - open, with the CI time (signoff/pending, ci-time)
+     - closed with F7: the comparator deck at a 20 ps largest step
+       (1.2 s against 3.2 s a run), and CI within its budget

@@ -42,53 +42,47 @@ The table below gives the converter's figures. lt_comparator, lt_valid and
 lt_delay are simulated from the netlists extracted from their layout
 ("extracted core"), every other block is a SPICE schematic of kit devices
 with junction areas and estimated wire loads, and the controller runs in
-d_cosim with the routed delays of the corner's Liberty. A row marked
-7c054ef is from the CI run of that commit (`.ci/run` in a clean clone with
-an empty HOME, `signoff run signoff/lizard-tick.toml`, whose bench logs they
-are copied from); the other rows are from the CI run of 3c8dbeb, whose
-circuits are the same except for the controller's routed delays. The worst
-corner is named where a row runs at all four.
+d_cosim with the routed delays of the corner's Liberty. The figures are
+copied from the bench logs of the CI run of commit 94effad (`.ci/run` in a
+clean clone with an empty HOME, `signoff run signoff/lizard-tick.toml`).
+The worst corner is named where a row runs at all four.
 
 | figure | limit | value | where | netlist |
 |---|---|---|---|---|
-| SNDR, 64-sample sine at 2.03 MHz, -0.5 dBFS (7c054ef) | at least 55 dB | 57.74 dB | tt | extracted core |
-| missing bits (output bits that never change), same record (7c054ef) | 0 | 0 | tt | extracted core |
-| power at 10 MS/s (VDD 0.238, VREF 0.087, logic 0.505 mW) (7c054ef) | at most 1.7 mW | 0.830 mW | tt | extracted core, logic from OpenSTA on the routed netlist |
-| conversion time, worst of 16 (7c054ef) | at most 70 ns | 39.4 ns at tt, 62.9 ns | ss_cold | extracted core |
-| error after best-fit offset and gain, worst of 16 (7c054ef) | at most 2 LSB | 0.85 LSB at tt, 1.52 LSB | ff_cold | extracted core |
-| same at 12.5 MS/s (stretch, 7c054ef) | at most 2 LSB | 0.93 LSB at tt, 1.90 LSB, every word cut | ss_cold | extracted core |
+| SNDR, 64-sample sine at 2.03 MHz, -0.5 dBFS | at least 55 dB | 57.36 dB | tt | extracted core |
+| missing bits (output bits that never change), same record | 0 | 0 | tt | extracted core |
+| power at 10 MS/s (VDD 0.239, VREF 0.087, logic 0.505 mW) | at most 1.7 mW | 0.832 mW | tt | extracted core, logic from OpenSTA on the routed netlist |
+| conversion time, worst of 16 | at most 70 ns | 39.5 ns at tt, 63.2 ns | ss_cold | extracted core |
+| error after best-fit offset and gain, worst of 16 | at most 2 LSB | 0.69 LSB at tt, 1.47 LSB | ff_cold | extracted core |
+| same at 12.5 MS/s (stretch) | at most 2 LSB | 0.86 LSB at tt, 1.87 LSB, every word cut | ss_cold | extracted core |
 | comparator decision at 1 mV in the self-timed loop | at most 2 ns | 0.50 ns at tt, 1.12 ns | ss_cold | extracted core |
 | comparator input-referred noise, .noise estimate | at most 1 mV | 0.40 mV | ss_hot | extracted core |
 | delay-cell bias start-up after a 10 us ramp | at most 1000 ns | 406 ns | ss_cold | extracted core |
 | delay-cell bias current | 6 to 60 uA | 13.0 to 30.6 uA | ss_hot, ff_cold | extracted core |
 | clkc edges after power-up with the controller in reset | exactly 1 | 1 | all | extracted core |
-| reference error at a decision (7c054ef) | at most 0.25 LSB | 0.095 LSB | ff_cold | extracted core |
+| reference error at a decision | at most 0.25 LSB | 0.096 LSB | ff_cold | extracted core |
 | DAC settling residue at a decision, reltol 1e-4 (settle) | at most 0.25 LSB | 0.036 LSB | ff_cold | extracted core |
-| dec lead less the controller's dec setup (7c054ef) | at least 0 ns | 0.54 ns at tt, 0.08 ns | ss_cold | extracted core and routed STA |
+| dec lead less the controller's dec setup | at least 0 ns | 0.55 ns at tt, 0.09 ns | ss_cold | extracted core and routed STA |
 | tracking lag of the sampled charge | -0.25 to 0.25 ns | 0.218 ns | ss_hot | schematic |
 | spread of the tracking lag over five levels | at most 0.064 ns | 0.061 ns | ss_cold | schematic |
 | top plates over both SAMPLE edges near Nyquist | -0.3 V to 2.0 V | 0.161 V to 1.617 V | ss_cold, ff_cold | schematic |
 | input gate and driver conducting together | 0 ns | 0 ns | all | schematic |
-| comparator input-referred offset, 8 seeds at each corner | at most 30 mV | 25.6 mV (sigma 12.4 to 14.3 mV) | ff_cold | extracted core |
+| comparator input-referred offset, 8 seeds at each corner | at most 30 mV | 25.8 mV (sigma 12.4 to 14.4 mV) | ff_cold | extracted core |
 | DNL estimated from the bit weights of both arrays, 8 seeds at each corner | at most 0.5 LSB | 0.249 LSB (sigma 0.045 to 0.053 LSB) | ff_cold | schematic |
-| model SNDR near Nyquist, 4096 samples at 4.998 MHz, every noise term on, 8 seeds a corner (7c054ef) | at least 56 dB | 57.1 dB at tt, 50.0 dB (55.2 dB at best), missed | ss_cold | model from blocks with the extracted core |
-| model abs(DNL) from code density over 1024 codes, same runs | at most 0.5 LSB | 0.27 LSB at tt, 0.49 LSB at ss_hot, 9.60 LSB (6 of 8 seeds under 0.25 LSB), missed | ss_cold | same |
-| model SNDR less transistor SNDR on the 64-sample record, noise off (7c054ef) | at most 2 dB | 0.60 dB (58.34 against 57.74 dB) | tt | model and extracted core |
-| controller bench around the model (sarbench), 2074 conversions (7c054ef) | 0 failures | 0 | | RTL in Verilator |
-| unknown outputs after reset (reset, Icarus) (7c054ef) | 0 | 0 | | RTL and routed netlist |
-| setup slack of the routed controller, 5 % derate (7c054ef) | at least 0 ns | +0.029 ns | slow | OpenROAD, sky130hd |
-| hold slack of the routed controller, 5 % derate (7c054ef) | at least 0 ns | +0.257 ns | fast | OpenROAD, sky130hd |
-| route violations (7c054ef) | 0 | 0 | | OpenROAD, sky130hd |
-| CPU per simulated conversion (budget 10 s) (7c054ef) | | 50.3 s | tt | sine64, eight chunk runs beside the corner runs on 8 cores (25.5 s with make sine64 alone in a fresh clone of 3c8dbeb) |
-| CI wall time (limit 30 min on 8 cores) (a331f1c) | | 1936 s (32.3 min), over | | .ci/run |
-| CI CPU time (limit 150 min) (a331f1c) | | 12360 s (206.0 min), over | | .ci/run |
+| model SNDR near Nyquist, 4096 samples at 4.998 MHz, every noise term on, 8 seeds a corner | at least 56 dB | 57.1 dB at tt, 54.3 dB (55.2 dB at best), missed | ss_cold | model from blocks with the extracted core |
+| model abs(DNL) from code density over 1024 codes, same runs | at most 0.5 LSB | 0.27 LSB at tt, 0.24 LSB at ss_cold, 0.49 LSB, no missing code | ss_hot | same |
+| model SNDR less transistor SNDR on the 64-sample record, noise off | at most 2 dB | 0.98 dB (58.34 against 57.36 dB) | tt | model and extracted core |
+| controller bench around the model (sarbench), 2074 conversions | 0 failures | 0 | | RTL in Verilator |
+| unknown outputs after reset (reset, Icarus) | 0 | 0 | | RTL and routed netlist |
+| setup slack of the routed controller, 5 % derate | at least 0 ns | +0.029 ns | slow | OpenROAD, sky130hd |
+| hold slack of the routed controller, 5 % derate | at least 0 ns | +0.257 ns | fast | OpenROAD, sky130hd |
+| route violations | 0 | 0 | | OpenROAD, sky130hd |
+| planted faults caught (two circuit, one layout, one logic) | 4 of 4 | 4 | | signoff faults |
+| CPU per simulated conversion (budget 10 s) | | 22.1 s | tt | sine64, four chunk runs beside the corner runs on 8 cores, xtrtol 3 |
+| CI wall time (limit 30 min on 8 cores) | | 1272 s (21.2 min) | | .ci/run |
+| CI CPU time (limit 150 min) | | 7135 s (118.9 min) | | .ci/run |
 
-The CI times are from the run of a331f1c, whose only bench change is the
-settle deck's gmin. The rows marked 7c054ef come from the CI run of that commit (`.ci/run` in a
-clean clone with an empty HOME): the 64-sample record, power, conv16, the
-model and the controller rows. In that run the settle bench stopped at
-ss_hot with a time step too small (doc/design_notes.rst, 2.12), so the
-settling row is from the run of 3c8dbeb. The model's agreement is the
+Every row is from the CI run of 94effad. The model's agreement is the
 difference of the model, with its noise terms off, and the transistors on
 the same 64 samples and instants.
 
@@ -96,15 +90,15 @@ the same 64 samples and instants.
 
 Rows that are not met, and parts of the specification that are not built
 yet, are listed in signoff/pending with their reasons and figures: the
-model's SNDR and DNL at ss_cold, the planted fault that model_dnl cannot
-judge while it misses, the CPU per conversion and the CI time. At ss_cold
-and 12.5 MS/s every conversion overruns its window and is cut with LATE set,
-although the stretch row is met (doc/design_review.rst, L4). The model's SNDR at ss_cold is held by the sampler's
-held error from the top-switch kick, which also gives the third harmonic of
-the transistor record at tt (doc/design_notes.rst, 4.1 and 4.2). The
-conversion error at ff_cold is inside its limit but 0.02 LSB above the
-1.5 LSB that the design aims at. The datasheet's error budget splits the
-model's SNDR into its terms.
+model's SNDR at ss_cold and the CPU per conversion. At ss_cold and
+12.5 MS/s every conversion overruns its window and is cut with LATE set,
+although the stretch row is met (doc/design_review.rst, L4). The model's
+SNDR at ss_cold is held by the sampler's held error from the top-switch
+kick, which also gives the third harmonic of the transistor record at tt
+(doc/design_notes.rst, 4.1 and 4.2). The datasheet's error budget splits
+the model's SNDR into its terms. The long converter runs are at xtrtol 3,
+which puts 4 of 64 codes one off against a run at reltol 1e-4
+(doc/design_notes.rst, 2.14).
 
 ### 1.1 Crossing points
 
@@ -126,8 +120,7 @@ lt_comparator, lt_valid and lt_delay are drawn by layout/lt_core.py and
 checked in signoff/lt_core.toml: zero DRC errors in KLayout's deck and
 Magic's full rules, an LVS match, and one row on each block with its
 extracted netlist. The table below gives the figures of `signoff run
-signoff/lt_core.toml` in the same CI runs, both ended in SIGNOFF PASS (row
-figures from 5502026, areas from 3c8dbeb).
+signoff/lt_core.toml` in the same CI run, which ended in SIGNOFF PASS.
 
 | figure | limit | value | where | netlist |
 |---|---|---|---|---|
@@ -149,8 +142,8 @@ spectrum to doc/sine64_spectrum.png:
     make setup && make sine64
 
 It ends with exit 0 once the record and its spectrum are made, and prints
-signoff's rows as they stand, model_agreement among them. In a fresh clone with an empty HOME it ended with exit 0 in
-288 s on 8 cores, set-up included.
+signoff's rows as they stand, model_agreement among them. In a fresh clone of 94effad with an empty HOME it ended with
+exit 0 in 564 s on 8 cores, set-up and the build included.
 
 The test command runs the measurement and controller tests, then `signoff
 run` on every configuration in signoff/, and fails if any configuration
