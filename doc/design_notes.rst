@@ -354,7 +354,8 @@ CPU-minutes, with 22.1 s of CPU a conversion in sine64.
 
 2.14 Solver tolerance of the long converter runs
 ------------------------------------------------
-A profile of 4.3 conversions of conv16 at tt (commit bb191be) counted 18964
+A profile of 4.3 conversions of conv16 at tt, on the netlist of the CI run
+of a331f1c, counted 18964
 time points, 6091 of them rejected, 70420 Newton iterations, and 72 % of the
 CPU in device evaluation. An iteration limit of 20 or 40 left every count in
 place, so the rejections come from the truncation-error test, and 150 ps
@@ -409,11 +410,11 @@ with the tolerance, still comes from the settle bench at reltol 1e-4 with
 trtol 1.
 
 comp_delay and mismatch ran with a largest step of 2 and 5 ps, which their
-tran steps set. With 20 ps, t_decide at ss_cold moved from 1.1250 to
+tran steps set. With 20 ps (`signoff sim` on the sources of 904860a), t_decide at ss_cold moved from 1.1250 to
 1.1232 ns in a sixth of the time, and the offsets of two seeds at ss_cold
 moved by at most one search step (6 uV) in a third of the time; both take it.
 The model's comparator deck took the same step after `signoff sim` of the
-model at ss_cold with eight seeds read the same SNDR and DNL ranges and
+model on the sources of 39d70c0 at ss_cold with eight seeds read the same SNDR and DNL ranges and
 decision times within 10 ps, at 1.2 s of CPU against 3.2 s a run.
 
 The CI run of 39d70c0, with these settings, took 1555 s and 147.7
@@ -446,7 +447,7 @@ again from the stopped runs' netlists, with one change each:
      - runs, 0.0304 LSB
      - runs, 0.851 LSB
    * - the default solver in place of KLU
-     - runs, 0.0307 LSB, 1.7 times the CPU
+     - runs, 0.0307 LSB, about 1.6 times the CPU of the runs beside it
      - not run
    * - trapezoidal integration
      - runs, 0.0310 LSB
@@ -775,7 +776,7 @@ the model at ss_hot with seed 7 read a DNL of 0.504 LSB, at code 768 with
 0.117 LSB of the C8 step left at the next decision. The strip is now kept
 whole at 0.84 um, so the keeper's NMOS is as wide as the input stage's and
 the cell keeps its old outline and wiring (core_wait 2.339 ns). `signoff
-sim` of the model bench with eight seeds then read a DNL of 0.09 to
+sim` of the model bench with eight seeds on the sources of 39d70c0 read a DNL of 0.09 to
 0.24 LSB with no missing codes at ss_cold and 0.18 to 0.49 LSB at ss_hot.
 
 4.4 Block decks over their CPU budget
