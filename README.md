@@ -79,8 +79,8 @@ The worst corner is named where a row runs at all four.
 | route violations | 0 | 0 | | OpenROAD, sky130hd |
 | planted faults caught (two circuit, one layout, one logic) | 4 of 4 | 4 | | signoff faults |
 | CPU per simulated conversion (budget 10 s) | | 22.1 s | tt | sine64, four chunk runs beside the corner runs on 8 cores, xtrtol 3 |
-| CI wall time (limit 30 min on 8 cores) | | 1272 s (21.2 min); 1386 s in the run of feb1338, whose changes are text and plots | | .ci/run |
-| CI CPU time (limit 150 min) | | 7135 s (118.9 min); 7841 s (130.7 min) in the run of feb1338 | | .ci/run |
+| CI wall time (limit 30 min on 8 cores) | | 1272 s (21.2 min); 1386 s and 1427 s in the runs of feb1338 and 9e98e2d, whose changes are text, comments and plots | | .ci/run |
+| CI CPU time (limit 150 min) | | 7135 s (118.9 min); 7841 s (130.7 min) and 7948 s (132.5 min) in the runs of feb1338 and 9e98e2d | | .ci/run |
 
 Every row is from the CI run of 94effad. The model's agreement is the
 difference of the model, with its noise terms off, and the transistors on
