@@ -49,8 +49,7 @@ xdlyp  vddp vssp vrefp validp sample_d done stepp clkcp lt_delay
 xckp1  validp vssp vssp vddp vddp ckp1 sky130_fd_sc_hd__buf_2
 xckp2  ckp1   vssp vssp vddp vddp ckp2 sky130_fd_sc_hd__dlygate4sd3_1
 xckp3  ckp2   vssp vssp vddp vddp ckp3 sky130_fd_sc_hd__dlygate4sd1_1
-xckp4  ckp3   vssp vssp vddp vddp ckp4 sky130_fd_sc_hd__dlygate4sd1_1
-xckp5  ckp4   vssp vssp vddp vddp clkp sky130_fd_sc_hd__clkbuf_8
+xckp4  ckp3   vssp vssp vddp vddp clkp sky130_fd_sc_hd__clkbuf_8
 xdbp   decp   vssp vssp vddp vddp decbufp sky130_fd_sc_hd__buf_2
 xdbbp  decbp  vssp vssp vddp vddp decbbufp sky130_fd_sc_hd__buf_2
 xldcp  clkp    lt_pin_load
@@ -78,8 +77,7 @@ xdlyn  vddn vssn vrefn validn sample_d done stepn clkcn lt_delay
 xckn1  validn vssn vssn vddn vddn ckn1 sky130_fd_sc_hd__buf_2
 xckn2  ckn1   vssn vssn vddn vddn ckn2 sky130_fd_sc_hd__dlygate4sd3_1
 xckn3  ckn2   vssn vssn vddn vddn ckn3 sky130_fd_sc_hd__dlygate4sd1_1
-xckn4  ckn3   vssn vssn vddn vddn ckn4 sky130_fd_sc_hd__dlygate4sd1_1
-xckn5  ckn4   vssn vssn vddn vddn clkn sky130_fd_sc_hd__clkbuf_8
+xckn4  ckn3   vssn vssn vddn vddn clkn sky130_fd_sc_hd__clkbuf_8
 xdbn   decn   vssn vssn vddn vddn decbufn sky130_fd_sc_hd__buf_2
 xdbbn  decbn  vssn vssn vddn vddn decbbufn sky130_fd_sc_hd__buf_2
 xldcn  clkn    lt_pin_load

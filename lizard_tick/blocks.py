@@ -485,9 +485,7 @@ xlo2   outn lt_pin_load
 xck1   valid  vss vss vdd vdd ck1 sky130_fd_sc_hd__buf_2
 xck2   ck1    vss vss vdd vdd ck2 sky130_fd_sc_hd__dlygate4sd3_1
 xck3   ck2    vss vss vdd vdd ck3 sky130_fd_sc_hd__dlygate4sd1_1
-xck4   ck3    vss vss vdd vdd ck4 sky130_fd_sc_hd__dlygate4sd1_1
-xck5   ck4    vss vss vdd vdd ck5 sky130_fd_sc_hd__dlygate4sd1_1
-xck6   ck5    vss vss vdd vdd vck sky130_fd_sc_hd__clkbuf_8
+xck4   ck3    vss vss vdd vdd vck sky130_fd_sc_hd__clkbuf_8
 xlck   vck    lt_pin_load
 
 .save v(sample_d) v(valid) v(step) v(clkc) v(vck)

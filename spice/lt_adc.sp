@@ -38,14 +38,14 @@ xdly  vdd vss vref valid sample_d done_a step_a clkc lt_delay
 * ---------------------------------------------------------------------------
 * valid reaches the controller clock through kit delay cells and dec through
 * one buffer, so dec settles ahead of the clock edge by more than the
-* controller's dec setup at every Liberty corner. The last clock stage is the
-* clkbuf_8 that the timing script assumes at the register clocks.
+* controller's dec setup at every Liberty corner. The chain is sized on the
+* cells' extracted layout, and every stage in it adds to each bit cycle. The
+* last clock stage is the clkbuf_8 that the timing script assumes at the
+* register clocks.
 xbv1  valid vss vss vdd vdd vck1 sky130_fd_sc_hd__buf_2
 xbv2  vck1  vss vss vdd vdd vck2 sky130_fd_sc_hd__dlygate4sd3_1
 xbv3  vck2  vss vss vdd vdd vck3 sky130_fd_sc_hd__dlygate4sd1_1
-xbv4  vck3  vss vss vdd vdd vck4 sky130_fd_sc_hd__dlygate4sd1_1
-xbv5  vck4  vss vss vdd vdd vck5 sky130_fd_sc_hd__dlygate4sd1_1
-xbv6  vck5  vss vss vdd vdd vck  sky130_fd_sc_hd__clkbuf_8
+xbv4  vck3  vss vss vdd vdd vck  sky130_fd_sc_hd__clkbuf_8
 xbd   dec   vss vss vdd vdd vdec  sky130_fd_sc_hd__buf_2
 xbdb  decb  vss vss vdd vdd vdecb sky130_fd_sc_hd__buf_2
 xbs   sample vss vss vdd vdd vsmp sky130_fd_sc_hd__buf_2
