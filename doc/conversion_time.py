@@ -6,25 +6,26 @@ import sys
 
 from matplotlib.figure import Figure
 
-# Worst of 16 conversions (conv16 t_conv_max_ns) at 10 MS/s. The corners are
-# from the CI run of commit fa06c34, the crossing points from the run of
-# 459c393 in doc/crossings.rst, both with the routed controller.
+# Worst of 16 conversions (conv16 t_conv_max_ns) at 10 MS/s, with the kit
+# cells extracted and the routed controller, from `signoff sim` runs on commit
+# 1949406: the corners as in the datasheet's section 5, the crossing points
+# as in doc/crossings.rst.
 CORNERS = [
-    ("tt",      40.462),
-    ("ss_cold", 63.976),
-    ("ss_hot",  60.596),
-    ("ff_cold", 28.948),
+    ("tt",      42.06),
+    ("ss_cold", 65.031),
+    ("ss_hot",  61.841),
+    ("ff_cold", 30.06),
 ]
 CROSSINGS = [
-    ("ss_cold_rc_low",     61.038),
-    ("ss_hot_rc_low",      57.594),
-    ("ff_cold_rc_high",    30.659),
-    ("ff_hot_low",         47.52),
-    ("ff_cold_slow_logic", 41.475),
-    ("sf_cold",            56.242),
-    ("sf_hot",             52.284),
-    ("fs_cold",            56.116),
-    ("fs_hot",             53.572),
+    ("ss_cold_rc_low",     62.085),
+    ("ss_hot_rc_low",      58.912),
+    ("ff_cold_rc_high",    31.728),
+    ("ff_hot_low",         48.821),
+    ("ff_cold_slow_logic", 43.04),
+    ("sf_cold",            58.611),
+    ("sf_hot",             54.142),
+    ("fs_cold",            57.838),
+    ("fs_hot",             55.324),
 ]
 
 LIMIT_NS  = 70
@@ -37,7 +38,7 @@ def main(argv):
     points = CORNERS + CROSSINGS
     rows = list(range(len(points)))[::-1]
 
-    figure = Figure(figsize=(6.0, 3.6), dpi=100)
+    figure = Figure(figsize=(6.0, 3.9), dpi=100)
     axes = figure.add_subplot()
     axes.barh(rows[:len(CORNERS)], [value for _, value in CORNERS], color="tab:blue", label="locked corner")
     axes.barh(rows[len(CORNERS):], [value for _, value in CROSSINGS], color="tab:gray", label="crossing point")
@@ -56,7 +57,7 @@ def main(argv):
     axes.set_xlim(0, 75)
     axes.set_ylim(-0.7, len(points) + 0.9)
     axes.set_xlabel("Worst conversion time of 16 at 10 MS/s (ns)")
-    axes.legend(loc="lower right", fontsize=8)
+    axes.legend(loc="upper center", bbox_to_anchor=(0.5, -0.16), ncol=2, fontsize=8)
     axes.grid(True, axis="x", alpha=0.3)
     figure.tight_layout()
     figure.savefig(argv[1], format="png")

@@ -197,19 +197,19 @@ before it (section 2.2).
 =========
 
 The waveforms below are the pins of two runs of conv16 at tt on commit
-cf6462c (``signoff sim signoff/lizard-tick.toml conv16 --corner tt``, and the
-same with ``--at fs_mhz=25``), drawn by doc/timing_diagram.py. clkc is the
-comparator clock inside lt_adc. At 10 MS/s every conversion finishes. At
-25 MS/s SAMPLE rises 30 ns after it falls, eight decisions are made, and
+1949406 (``signoff sim signoff/lizard-tick.toml conv16 --corner tt``, and
+the same with ``--at fs_mhz=25``), drawn by doc/timing_diagram.py. clkc is
+the comparator clock inside lt_adc. At 10 MS/s every conversion finishes. At
+25 MS/s SAMPLE rises 30 ns after it falls, seven decisions are made, and
 every word is loaded late.
 
 .. image:: timing_diagram.png
 
 The timing figures are given in the table below. The conversion time is the
 worst of 16 conversions, from the falling edge at the SAMPLE source to DONE
-rising, with the extracted core and the routed controller, in the CI run of
-section 5 (commit fa06c34). The other figures are from the two tt runs
-above, before the routed controller.
+rising, with the extracted core and the routed controller, in the runs of
+section 5. The other figures are from the two tt runs above, each edge read
+at 50 % from the SAMPLE source.
 
 .. list-table::
    :header-rows: 1
@@ -219,19 +219,19 @@ above, before the routed controller.
      - value
      - limit
    * - conversion time, tt / ss_cold / ss_hot / ff_cold
-     - 40.5 / 64.0 / 60.6 / 28.9 ns
+     - 42.1 / 65.0 / 61.8 / 30.1 ns
      - at most 70 ns
    * - SAMPLE high time in the converter benches
      - 25 ns at 10 MS/s, 20 ns at 12.5 MS/s
      -
    * - SAMPLE rising to DONE falling, tt
-     - 0.92 ns
+     - 1.42 ns
      -
    * - DOUT edges ahead of DONE rising at the pins, tt
      - 0.11 ns
      -
    * - SAMPLE rising to LATE rising on a cut conversion, tt
-     - 0.77 ns
+     - 1.28 ns
      -
 
 DOUT and DONE leave the controller on the same edge. The margin of DOUT over
@@ -240,11 +240,13 @@ risen rather than on the rising edge itself.
 
 The worst conversion time at each corner and at each crossing point of
 section 5.5 is plotted below (doc/conversion_time.py, with the figures typed
-in from that run and from doc/crossings.rst, commit 459c393). At ss_cold the
-conversion ends 4.0 ns past the 60 ns that the 12.5 MS/s stretch leaves
-after a 20 ns SAMPLE high time, and at ss_hot 0.6 ns past it, so those words
-are cut with LATE set; at 10 MS/s every corner ends inside its window. The
-bootstrap's hold sequence added about 0.8 ns at ss_cold.
+in from that run and from doc/crossings.rst, commit 1949406). At ss_cold the
+conversion ends 5.0 ns past the 60 ns that the 12.5 MS/s stretch leaves
+after a 20 ns SAMPLE high time, so those words are cut with LATE set. At
+ss_hot the tenth decision reaches the controller 0.04 to 0.6 ns before the
+SAMPLE source rises, and DONE follows 1.8 ns later, so at 12.5 MS/s those
+words finish with no margin. At 10 MS/s every corner ends inside its
+window.
 
 .. image:: conversion_time.png
 
@@ -255,15 +257,16 @@ Corners are tt (1.80 V, 27 C, typical passives), ss_cold (1.71 V, -40 C,
 resistors and capacitors high), ss_hot (1.71 V, 85 C, resistors low,
 capacitors high) and ff_cold (1.89 V, -40 C, resistors and capacitors low).
 VREF is 1.6 V at every corner. Unless a table names another run, the figures
-are from the CI run of commit fa06c34 (.ci/run in a clean clone with an
-empty HOME, `signoff run` on both configurations), copied from its bench
-logs. "Extracted core" means that
-lt_comparator, lt_valid and lt_delay are simulated from the netlists
-extracted from their layout, with capacitance only, while every other block
-is a SPICE schematic of kit devices with junction areas and estimated wire
-loads. The controller runs in d_cosim with the routed delays of the
-corner's Liberty. The converter benches run at xtrtol 3 (design notes,
-2.14).
+are copied from the bench logs of `signoff sim` runs on commit 1949406, one
+bench and corner a run, with the samples that `signoff run` takes on both
+configurations. "Extracted core" means that lt_comparator, lt_valid and lt_delay are
+simulated from the netlists extracted from their layout, with capacitance
+only. The kit's standard cells around the controller and in the pin models
+are simulated from the kit's layout, extracted in the same way, and every
+other block is a SPICE schematic of kit devices with junction areas and
+estimated wire loads. The controller runs in d_cosim with the routed
+delays of the corner's Liberty. The converter benches run at xtrtol 3
+(design notes, 2.14).
 
 5.1 Converter
 -------------
@@ -279,10 +282,10 @@ with the extracted core.
      - value
      - limit
    * - SNDR, 64 samples, 2.03 MHz, -0.5 dBFS, tt
-     - 60.3 dB
+     - 60.7 dB
      - at least 55 dB
    * - third harmonic, same record
-     - -78.0 dBc
+     - -81.6 dBc
      -
    * - missing bits, same record
      - 0
@@ -307,22 +310,22 @@ corner are given in the table below, with the extracted core.
      - ff_cold
      - limit
    * - error after best-fit offset and gain, 16 samples (LSB)
-     - 0.58
-     - 0.60
-     - 0.88
      - 0.55
+     - 0.63
+     - 0.88
+     - 0.58
      - at most 2
    * - same at 12.5 MS/s, stretch (LSB)
-     - 0.66
-     - 0.90, every word cut
-     - 0.99
-     - 0.67
+     - 0.69
+     - 1.03, every word cut
+     - 0.92
+     - 0.46
      - at most 2
    * - reference error at a decision, scaled by abs(Dp - Dn) / 512 (LSB)
+     - 0.094
+     - 0.086
      - 0.092
-     - 0.085
-     - 0.090
-     - 0.118
+     - 0.116
      - at most 0.25
    * - DAC settling residue at a decision, reltol 1e-4 (LSB)
      - 0.030
@@ -331,10 +334,10 @@ corner are given in the table below, with the extracted core.
      - 0.033
      - at most 0.25
    * - lead of dec over the controller clock less its dec setup (ns)
-     - 0.55
-     - 0.10
-     - 0.38
-     - 0.45
+     - 0.65
+     - 0.11
+     - 0.41
+     - 0.52
      - at least 0
 
 Missing bits are output bits that never change over the record. A stuck or
@@ -366,9 +369,9 @@ given in the table below, with the extracted core.
      - limit
    * - comparator decision at 1 mV in the self-timed loop (ns)
      - 0.50
-     - 1.12
+     - 1.13
      - 0.80
-     - 0.33
+     - 0.34
      - at most 2
    * - comparator input-referred noise, .noise estimate (mV rms)
      - 0.36
@@ -378,9 +381,9 @@ given in the table below, with the extracted core.
      - at most 1
    * - delay-cell bias start-up after a 10 us supply ramp (ns)
      - 188
-     - 406
+     - 405
      - 307
-     - 96
+     - 95
      - at most 1000
    * - delay-cell bias current (uA)
      - 20.4
@@ -389,10 +392,10 @@ given in the table below, with the extracted core.
      - 30.6
      - 6 to 60
    * - bootstrap capacitors charged after the supply ramp (ns)
-     - 3.9
+     - 3.7
      - 4.9
-     - 5.1
-     - 2.8
+     - 5.3
+     - 2.7
      - within the 1000 ns of start-up
    * - clkc edges after power-up with the controller in reset
      - 1
@@ -459,15 +462,15 @@ channel; it reaches 3.26 V (ff_cold).
      - ff_cold
      - limit
    * - lag, worst of five levels (ns)
-     - 0.087
-     - 0.121
+     - 0.088
+     - 0.119
      - 0.117
      - 0.052
      - -0.25 to 0.25
    * - spread of the lag over the levels (ns)
      - 0.005
      - 0.005
-     - 0.009
+     - 0.0085
      - 0.005
      - at most 0.064
    * - top-plate gain at mid-scale
@@ -477,14 +480,14 @@ channel; it reaches 3.26 V (ff_cold).
      - 0.883
      - 
    * - lowest top plate over both SAMPLE edges near Nyquist (V)
-     - -0.007
-     - -0.203
+     - -0.005
+     - -0.205
      - -0.015
      - -0.055
      - at least -0.3
    * - highest top plate over both SAMPLE edges near Nyquist (V)
      - 1.779
-     - 1.750
+     - 1.751
      - 1.779
      - 1.812
      - at most 2.0
@@ -501,15 +504,15 @@ channel; it reaches 3.26 V (ff_cold).
      - 1.467
      - at least 1.0
    * - largest terminal voltage of a sampler device (V)
-     - 1.944
-     - 1.983, missed
+     - 1.943
+     - 1.982, missed
      - 1.970, missed
      - 1.962, missed
      - at most 1.95
    * - largest terminal voltage of a driver device (V)
      - 2.085, missed
      - 1.993, missed
-     - 1.989, missed
+     - 1.988, missed
      - 2.180, missed
      - at most 1.95
 
@@ -537,7 +540,7 @@ of both arrays given its own random draw. Their figures are given in the table b
      - sigma at a corner
      - limit
    * - comparator input-referred offset (extracted core)
-     - 25.8 mV (ff_cold)
+     - 25.7 mV (ff_cold)
      - 12.4 to 14.4 mV
      - at most 30 mV
    * - DNL estimated from the bit weights of both arrays (schematic)
@@ -553,13 +556,15 @@ beyond the locked corners: slow devices with low passives at both
 temperatures, fast devices with high passives cold and at the low supply
 hot, the fast analog blocks against the slow controller, and sf and fs at
 both temperatures. doc/crossings.rst records every figure with the commit it
-ran on; the run of commit 459c393 covers the front end of this revision.
+ran on; every bench ran on commit 1949406, with the kit cells extracted.
 Every converter row is met there except at ff_cold_slow_logic, which pairs
 the clock chain at ff with the controller's dec setup at ss_n40C_1v60
-(conversion error 258 LSB, dec slack -0.12 ns). One die cannot have that
+(conversion error 370 LSB, dec slack -0.056 ns). One die cannot have that
 pairing, and it stays a listed miss (doc/design_review.rst, R12). The
-terminal voltages of track miss there as at the corners (up to 2.021 V for
-the sampler at sf_cold and 2.181 V for the drivers at ff_cold_rc_high).
+terminal voltages of track miss there as at the corners (up to 2.022 V for
+the sampler at sf_cold and 2.181 V for the drivers at ff_cold_rc_high), and
+at sf_cold with vcm_in = 0.9 V the lowest top plate reaches -0.315 V
+against -0.3 V.
 `make supplies-ff-hot` runs the supplies bench at ff, 1.71 V and 85 C:
 12.2 uA from VINP with both supplies on, SAMPLE low and the input at -0.2 V,
 against 10 uA (design notes 6.12).
@@ -583,29 +588,29 @@ mismatch.
      - abs(INL)
      - missing codes
    * - tt
-     - 60.6 to 60.9 dB
-     - 0.11 to 0.20 LSB
+     - 60.6 to 60.8 dB
+     - 0.12 to 0.20 LSB
      - 0.09 to 0.15 LSB
      - 0
    * - ss_cold
      - 60.9 to 61.0 dB
      - 0.09 to 0.18 LSB
-     - 0.08 to 0.14 LSB
+     - 0.08 to 0.13 LSB
      - 0
    * - ss_hot
-     - 60.5 to 60.6 dB
+     - 60.5 to 60.7 dB
      - 0.10 to 0.19 LSB
-     - 0.11 to 0.14 LSB
+     - 0.10 to 0.15 LSB
      - 0
    * - ff_cold
-     - 60.8 to 60.9 dB
+     - 60.8 to 61.0 dB
      - 0.16 to 0.26 LSB
-     - 0.15 to 0.23 LSB
+     - 0.14 to 0.23 LSB
      - 0
 
 Both rows are met at every corner, and so is the 58 dB stretch. The
-sampler's held error (model_held_error, at most 0.5 mV) reads 0.012 to
-0.020 mV at tt and ff_cold, 0.06 to 0.10 mV at ss_hot and 0.12 to 0.16 mV at
+sampler's held error (model_held_error, at most 0.5 mV) reads 0.013 to
+0.020 mV at tt and ff_cold, 0.05 to 0.09 mV at ss_hot and 0.11 to 0.16 mV at
 ss_cold. With 24 seeds at every corner (design notes 6.1 and 6.9, commit
 f179f35) the worst DNL is 0.284 LSB (ff_cold) and the lowest SNDR 60.33 dB
 (ss_hot).
@@ -613,12 +618,12 @@ f179f35) the worst DNL is 0.284 LSB (ff_cold) and the lowest SNDR 60.33 dB
 .. figure:: model_spectrum.png
 
    Spectrum of the model near Nyquist, ss_cold, mismatch sample 1, every
-   noise term on (make model-plots on commit fa06c34): 61.0 dB.
+   noise term on (make model-plots on commit 1949406): 61.0 dB.
 
 .. figure:: model_dnl_inl.png
 
    DNL and INL of the model from code density, ss_cold, mismatch sample 1
-   (the same run): abs(DNL) 0.179 LSB, abs(INL) 0.138 LSB.
+   (the same run): abs(DNL) 0.175 LSB, abs(INL) 0.117 LSB.
 
 5.7 Supply states
 -----------------
@@ -663,7 +668,7 @@ The error budget near Nyquist (4.998 MHz, -0.5 dBFS, 4096 samples at
 at tt, each with mismatch sample 1. Each term comes from the behavioural
 model, whose parameters are taken from block simulations at the same corner
 and seed; the second column names the simulation that sets it. The figures
-are from the model bench in the CI run of commit fa06c34. A static term is
+are from the model bench in the runs of section 5. A static term is
 the rms of the INL that it alone adds to an ideal converter's ramp, over the
 record's codes; the sampler's term is the rms of its sampled error after
 offset, gain and phase are fitted out.
@@ -683,15 +688,15 @@ offset, gain and phase are fitted out.
    * - comparator noise
      - .noise estimate of lt_comparator (an estimate), over the top-plate gain
      - 0.250
-     - 0.372
+     - 0.351
    * - kT/C of both arrays
      - array capacitance at the corner's temperature
      - 0.050
      - 0.064
    * - sampler distortion
      - the sampler deck's held error against the pins before the kick
-     - 0.118
-     - 0.017
+     - 0.108
+     - 0.013
    * - capacitor mismatch
      - bit weights of both arrays at the seed
      - 0.039
@@ -703,11 +708,11 @@ offset, gain and phase are fitted out.
    * - settling residue
      - the C9 plate at the delay cell's wait
      - 0.013
-     - 0.006
+     - 0.008
    * - power sum
      - root of the sum of squares
-     - 0.946
-     - 0.979
+     - 0.945
+     - 0.971
    * - SNDR of the sum
      - 
      - 61.1 dB
@@ -715,21 +720,21 @@ offset, gain and phase are fitted out.
    * - SNDR of the model, every term on
      - 
      - 61.0 dB
-     - 60.6 dB
+     - 60.7 dB
 
 The power sum and the model agree within 0.2 dB at both corners, so the
 terms are close to independent. Quantisation now dominates, and the
 sampler's held error, which was 1.64 mV at ss_cold with the transmission
-gates, is 0.12 mV. At tt the transistor record of 64 samples gives 60.3 dB
-in the same CI run, against 61.5 dB for the model with its noise terms off
-on the same samples and instants (sine64.sndr_delta_db, 1.12 dB). No late
+gates, is 0.11 mV. At tt the transistor record of 64 samples gives 60.7 dB
+in the same CI run, against 61.6 dB for the model with its noise terms off
+on the same samples and instants (sine64.sndr_delta_db, 0.95 dB). No late
 conversion occurs in any of these records.
 
 7. Power
 ========
 
-The power at 10 MS/s and tt, from the 64-sample record of the CI run of
-fa06c34, is given by supply in the table below. The specification's limit is
+The power at 10 MS/s and tt, from the 64-sample record of the runs of
+section 5, is given by supply in the table below. The specification's limit is
 1.7 mW. Each supply's power is its current through the package into the pin
 times the pin voltage to the chip's VSS, averaged over whole sampling
 periods. The logic's share comes from OpenSTA on the routed netlist with its
@@ -746,7 +751,7 @@ it on the test stimulus (design notes 5.5).
    * - VDD
      - sampler, bootstraps and VCM, comparator, valid detector, delay
        cell, driver predrivers, kit buffers around the controller
-     - 0.261 mW
+     - 0.266 mW
    * - VREF
      - array charge through the driver output devices
      - 0.125 mW
@@ -755,7 +760,7 @@ it on the test stimulus (design notes 5.5).
      - 0.505 mW
    * - total
      - reference charge included
-     - 0.890 mW
+     - 0.896 mW
 
 The VDD share is not split further between the blocks, because they share
 one supply net in the converter runs.
@@ -853,7 +858,7 @@ the converter model (2074 conversions, 0 failures) and the Icarus reset test
 OpenROAD flow routes it with no violation and positive setup and hold slack
 at the slow and fast corners with a 5 % derate. The behavioural model meets
 its SNDR and DNL rows and the held-error row at every corner and seed, and
-agrees with the transistors within 2 dB on the 64-sample record (1.12 dB).
+agrees with the transistors within 2 dB on the 64-sample record (0.95 dB).
 The six planted faults (four in circuits, two of them on the new front end,
 one in the layout and one in the logic) are each caught.
 
@@ -868,8 +873,9 @@ The following is not verified or not met.
   track rows run at 0.7, 0.8 and 0.9 V, and every deck that sets the input
   common mode takes it as a parameter, but conversion at the ends of the
   window, and the comparator over its common-mode range, are not shown yet.
-* At ss_cold and ss_hot the conversion overruns the 60 ns window of the
-  12.5 MS/s stretch (64.0 and 60.6 ns), so those words are cut with LATE set.
+* At ss_cold the conversion overruns the 60 ns window of the 12.5 MS/s
+  stretch (65.0 ns), so those words are cut with LATE set, and at ss_hot
+  (61.8 ns) they finish with no margin (section 4).
 * A simulated conversion costs 27.8 s of CPU in the CI run of fa06c34
   against a budget of 10 s. That run took 27.9 minutes and 146.8
   CPU-minutes, inside the 30 and 150 allowed but with little margin.
@@ -880,7 +886,7 @@ The following is not verified or not met.
 * The sampler, drivers and arrays are not drawn, so their parasitics are
   estimated wire loads, and the isolated p-well of the bootstrap's turn-off
   NMOS has no well diode in the netlist (design notes 6.4). The drawn cells
-  are extracted with capacitance only, and the DRC of lt_core runs neither
+  and the kit's standard cells are extracted with capacitance only, and the DRC of lt_core runs neither
   antenna nor density rules. The delay cell's own row runs without mismatch;
   the model bench is its only run with mismatch.
 * The converter runs hold no device noise, because devices are silent in a

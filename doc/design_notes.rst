@@ -224,6 +224,63 @@ input levels. Its cause is suspected in the voltage-dependent junctions that
 not traced yet. The row is met with 2.6 dB to spare, and the behavioural model
 is to split the sampler's share from the others.
 
+1.17 Kit cells faster than their layout
+---------------------------------------
+The converter benches simulated the kit's standard cells from the kit's
+plain SPICE netlists, which have neither junction areas nor wiring. Those
+were the 31 cells of the conversion loop (the valid-to-clock chain, the dec
+and decb buffers, the step and DAC buffers and the DONE buffers) and the
+pin buffers. Each cell now has parasitics = "c" in
+signoff/lizard-tick.toml, so every bench simulates it from the kit's
+layout, extracted. On commit 47c1e07, which made only that change, conv16
+at ss_cold read 71.2 ns against 70 ns, where the plain netlists had given
+64.0 ns. Every code was right, and dec led the controller clock by 0.72 ns
+more than the controller's dec setup. The chain of buf_2, dlygate4sd3_1,
+three dlygate4sd1_1 and clkbuf_8 had been sized on the plain netlists for
+about 0.1 ns of dec slack at ss_cold. Extracted, it ran about 0.6 ns
+longer there, and every bit cycle carried that delay.
+
+Two dlygate4sd1_1 came out of the chain, which is now buf_2,
+dlygate4sd3_1, dlygate4sd1_1 and clkbuf_8, in lt_adc and in its copies in
+comp_delay and the model's timing deck (commit 1949406). A copy with one
+dlygate4sd1_1 removed read 68.1 ns and a dec slack of 0.418 ns at ss_cold.
+That leaves less than the 1.5 ns by which the conversion time moves with
+the input level, so it was not taken. `signoff sim` runs of conv16 on
+1949406 gave the figures below at 10 MS/s.
+
+.. list-table:: conv16 with the kit cells extracted
+   :header-rows: 1
+
+   * - corner
+     - conversion time
+     - error
+     - dec slack
+   * - tt
+     - 42.1 ns
+     - 0.55 LSB
+     - 0.645 ns
+   * - ss_cold
+     - 65.0 ns
+     - 0.63 LSB
+     - 0.114 ns
+   * - ss_hot
+     - 61.8 ns
+     - 0.88 LSB
+     - 0.413 ns
+   * - ff_cold
+     - 30.1 ns
+     - 0.58 LSB
+     - 0.518 ns
+
+The settling residue read 0.027 to 0.033 LSB at the four corners, as
+before. At ff_cold the shortest controller clock period was 2.71 ns and the
+smallest dec lead 0.60 ns, both above the 2.36 ns and 0.53 ns that the
+flow's constraints take. A copy of conv16 with sixteen DC levels over the
+whole scale, each held through its own conversion, was run outside the
+repository at ss_cold on the same circuit. It took 62.8 to 64.6 ns, with
+every code within one of its level. conv16 at ss_cold with the input common
+mode at 0.9 V took 75.0 ns on the same circuit, which is design review G2.
+
 2. Benches and measurement
 ==========================
 

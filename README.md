@@ -42,55 +42,62 @@ its timing diagram, the characteristics at every corner, power and area.
 
 The table below gives the converter's figures. lt_comparator, lt_valid and
 lt_delay are simulated from the netlists extracted from their layout
-("extracted core"), every other block is a SPICE schematic of kit devices
-with junction areas and estimated wire loads, and the controller runs in
-d_cosim with the routed delays of the corner's Liberty. The figures are
-copied from the bench logs of the CI run of commit fa06c34 (`.ci/run` in a
-clean clone with an empty HOME, `signoff run signoff/lizard-tick.toml`).
+("extracted core"). The kit's standard cells around the controller and in
+the pin models (buf_1, buf_2, clkbuf_8, dlygate4sd1_1, dlygate4sd3_1 and
+dfrbp_1) are simulated from the kit's layout, extracted with capacitance.
+Every other block is a SPICE schematic of kit devices with junction areas
+and estimated wire loads, and the controller runs in d_cosim with the
+routed delays of the corner's Liberty. The figures are copied from the
+bench logs of `signoff sim` runs on commit 1949406, one bench and corner a
+run, with the samples that `signoff run signoff/lizard-tick.toml` takes.
+The controller, fault and CI rows are from the CI run of commit fa06c34
+(`.ci/run` in a clean clone with an empty HOME), which the kit cells do not
+touch, except for the CPU per conversion, which is from the sine64 run of
+1949406.
 The worst corner is named where a row runs at all four; the track rows run
 at input common modes of 0.7, 0.8 and 0.9 V at every corner.
 
 | figure | limit | value | where | netlist |
 |---|---|---|---|---|
-| SNDR, 64-sample sine at 2.03 MHz, -0.5 dBFS | at least 55 dB | 60.33 dB (third harmonic -78.0 dBc) | tt | extracted core |
+| SNDR, 64-sample sine at 2.03 MHz, -0.5 dBFS | at least 55 dB | 60.69 dB (third harmonic -81.6 dBc) | tt | extracted core |
 | missing bits (output bits that never change), same record | 0 | 0 | tt | extracted core |
-| power at 10 MS/s (VDD 0.261, VREF 0.125, logic 0.505 mW) | at most 1.7 mW | 0.890 mW | tt | extracted core, logic from OpenSTA on the routed netlist |
-| conversion time, worst of 16 | at most 70 ns | 40.5 ns at tt, 64.0 ns | ss_cold | extracted core |
-| error after best-fit offset and gain, worst of 16 | at most 2 LSB | 0.58 LSB at tt, 0.88 LSB | ss_hot | extracted core |
-| same at 12.5 MS/s (stretch) | at most 2 LSB | 0.66 LSB at tt, 0.99 LSB; every word cut at ss_cold and ss_hot | ss_hot | extracted core |
-| comparator decision at 1 mV in the self-timed loop | at most 2 ns | 0.50 ns at tt, 1.12 ns | ss_cold | extracted core |
+| power at 10 MS/s (VDD 0.266, VREF 0.125, logic 0.505 mW) | at most 1.7 mW | 0.896 mW | tt | extracted core, logic from OpenSTA on the routed netlist |
+| conversion time, worst of 16 | at most 70 ns | 42.1 ns at tt, 65.0 ns | ss_cold | extracted core |
+| error after best-fit offset and gain, worst of 16 | at most 2 LSB | 0.55 LSB at tt, 0.88 LSB | ss_hot | extracted core |
+| same at 12.5 MS/s (stretch) | at most 2 LSB | 0.69 LSB at tt, 1.03 LSB, every word cut | ss_cold | extracted core |
+| comparator decision at 1 mV in the self-timed loop | at most 2 ns | 0.50 ns at tt, 1.13 ns | ss_cold | extracted core |
 | comparator input-referred noise, .noise estimate | at most 1 mV | 0.40 mV | ss_hot | extracted core |
-| delay-cell bias start-up after a 10 us ramp (bootstrap charged in 4.9 ns at ss_cold) | at most 1000 ns | 406 ns | ss_cold | extracted core |
+| delay-cell bias start-up after a 10 us ramp (bootstrap charged in 4.9 ns at ss_cold) | at most 1000 ns | 405 ns | ss_cold | extracted core |
 | delay-cell bias current | 6 to 60 uA | 13.0 to 30.6 uA | ss_hot, ff_cold | extracted core |
 | clkc edges after power-up with the controller in reset | exactly 1 | 1 | all | extracted core |
-| reference error at a decision | at most 0.25 LSB | 0.118 LSB | ff_cold | extracted core |
+| reference error at a decision | at most 0.25 LSB | 0.116 LSB | ff_cold | extracted core |
 | DAC settling residue at a decision, reltol 1e-4 (settle) | at most 0.25 LSB | 0.033 LSB | ff_cold | extracted core |
-| dec lead less the controller's dec setup | at least 0 ns | 0.55 ns at tt, 0.10 ns | ss_cold | extracted core and routed STA |
-| tracking lag of the sampled charge | -0.25 to 0.25 ns | 0.121 ns | ss_cold | schematic |
-| spread of the tracking lag over five levels | at most 0.064 ns | 0.009 ns | ss_hot | schematic |
-| top plates over both SAMPLE edges near Nyquist | -0.3 V to 2.0 V | -0.203 V to 1.812 V | ss_cold, ff_cold | schematic |
+| dec lead less the controller's dec setup | at least 0 ns | 0.65 ns at tt, 0.11 ns | ss_cold | extracted core and routed STA |
+| tracking lag of the sampled charge | -0.25 to 0.25 ns | 0.119 ns | ss_cold | schematic |
+| spread of the tracking lag over five levels | at most 0.064 ns | 0.0085 ns | ss_hot | schematic |
+| top plates over both SAMPLE edges near Nyquist | -0.3 V to 2.0 V | -0.205 V to 1.812 V | ss_cold, ff_cold | schematic |
 | input switch and driver conducting together | 0 ns | 0 ns | all | schematic |
 | boosted gate less input at the sampling instant | at least 1.0 V | 1.384 V | ss_hot | schematic |
-| largest terminal voltage of a sampler device | at most 1.95 V | 1.944 V at tt, 1.983 V, missed | ss_cold, vcm_in 0.9 V | schematic |
+| largest terminal voltage of a sampler device | at most 1.95 V | 1.943 V at tt, 1.982 V, missed | ss_cold, vcm_in 0.9 V | schematic |
 | largest terminal voltage of a driver device | at most 1.95 V | 2.085 V at tt, 2.180 V, missed | ff_cold, vcm_in 0.7 V | schematic |
 | largest pin current in any supply state within the ratings | at most 10 uA | 0.36 uA at tt, 0.45 uA (VREF with VDD off, outside the ratings: 32.9 mA) | ss_hot | schematic and extracted core |
-| comparator input-referred offset, 8 seeds at each corner | at most 30 mV | 25.8 mV (sigma 12.4 to 14.4 mV) | ff_cold | extracted core |
+| comparator input-referred offset, 8 seeds at each corner | at most 30 mV | 25.7 mV (sigma 12.4 to 14.4 mV) | ff_cold | extracted core |
 | DNL estimated from the bit weights of both arrays, 8 seeds at each corner | at most 0.5 LSB | 0.202 LSB (sigma 0.037 to 0.043 LSB) | ff_cold | schematic |
-| model SNDR near Nyquist, 4096 samples at 4.998 MHz, every noise term on, 8 seeds a corner | at least 56 dB (58 dB stretch) | 60.6 dB at tt, 60.52 dB | ss_hot | model from blocks with the extracted core |
+| model SNDR near Nyquist, 4096 samples at 4.998 MHz, every noise term on, 8 seeds a corner | at least 56 dB (58 dB stretch) | 60.6 dB at tt, 60.48 dB | ss_hot | model from blocks with the extracted core |
 | model abs(DNL) from code density over 1024 codes, same runs | at most 0.5 LSB | 0.20 LSB at tt, 0.26 LSB, no missing code | ff_cold | same |
-| model held sampler error near Nyquist, same runs | at most 0.5 mV | 0.019 mV at tt, 0.160 mV | ss_cold | same |
-| model SNDR less transistor SNDR on the 64-sample record, noise off | at most 2 dB | 1.12 dB (61.45 against 60.33 dB) | tt | model and extracted core |
+| model held sampler error near Nyquist, same runs | at most 0.5 mV | 0.019 mV at tt, 0.159 mV | ss_cold | same |
+| model SNDR less transistor SNDR on the 64-sample record, noise off | at most 2 dB | 0.95 dB (61.64 against 60.69 dB) | tt | model and extracted core |
 | controller bench around the model (sarbench), 2074 conversions | 0 failures | 0 | | RTL in Verilator |
 | unknown outputs after reset (reset, Icarus) | 0 | 0 | | RTL and routed netlist |
 | setup slack of the routed controller, 5 % derate | at least 0 ns | +0.029 ns | slow | OpenROAD, sky130hd |
 | hold slack of the routed controller, 5 % derate | at least 0 ns | +0.257 ns | fast | OpenROAD, sky130hd |
 | route violations | 0 | 0 | | OpenROAD, sky130hd |
 | planted faults caught (four circuit, one layout, one logic) | 6 of 6 | 6 | | signoff faults |
-| CPU per simulated conversion (budget 10 s) | | 27.8 s | tt | sine64, four chunk runs beside the corner runs on 8 cores, xtrtol 3 |
+| CPU per simulated conversion (budget 10 s) | | 27.6 s | tt | sine64, four chunk runs beside the other benches on 8 cores, xtrtol 3 |
 | CI wall time (limit 30 min on 8 cores) | | 1672 s (27.9 min) | | .ci/run |
 | CI CPU time (limit 150 min) | | 8809 s (146.8 min) | | .ci/run |
 
-Every row is from the CI run of fa06c34. The model's agreement is the
+The model's agreement is the
 difference of the model, with its noise terms off, and the transistors on
 the same 64 samples and instants. The model's worst DNL over 24 seeds at
 every corner is 0.284 LSB (ff_cold, doc/design_notes.rst 6.1 and 6.9).
@@ -102,9 +109,9 @@ yet, are listed in signoff/pending with their reasons and figures: the
 terminal voltages of the sampler and of the drivers when tracking starts
 (doc/design_notes.rst 6.5 and 6.6), the pin current at fast process and
 85 C, and the CPU per conversion. The conversion rows run at an input common
-mode of 0.8 V only. At ss_cold and ss_hot and 12.5 MS/s every conversion
-overruns its window and is cut with LATE set, although the stretch row is
-met (doc/design_review.rst, G4). The long converter runs are at xtrtol 3,
+mode of 0.8 V only. At ss_cold and 12.5 MS/s every conversion overruns its
+window and is cut with LATE set, although the stretch row is met, and at
+ss_hot the words finish with no margin (doc/design_review.rst, G4). The long converter runs are at xtrtol 3,
 which puts 4 of 64 codes one off against a run at reltol 1e-4
 (doc/design_notes.rst, 2.14). After power-up SAMPLE must be low for at
 least 10 ns before the first sample, so that the bootstrap capacitors are
@@ -117,24 +124,32 @@ locked corners: slow devices with low passives, fast devices with high
 passives at both temperatures, fast devices at the low supply and 85 C, the
 fast analog blocks against the slow controller, and sf and fs at both
 temperatures. doc/crossings.rst records every figure with the commit it ran
-on; the run of 459c393 covers this front end. Every converter row is met
-there except at ff_cold_slow_logic, which pairs the clock chain at ff with
-the controller's dec setup at ss. That pairing cannot occur on one die, and
-it stays listed (doc/design_review.rst, R12). The terminal voltages of the
-track bench miss there as at the corners (2.021 V for the sampler at
-sf_cold). The run took 33 minutes on 8 cores, sharing them with model runs,
-and the crossings are not part of CI. `make supplies-ff-hot` runs the
-supplies bench at fast process, 1.71 V and 85 C, where an input at -0.2 V
-draws 12.2 uA in conversion against 10 uA (listed in signoff/pending). The worst conversion time at each
-corner and crossing point is plotted in doc/conversion_time.png.
+on; every bench ran on 1949406, with the kit cells extracted. Every
+converter row is met there except at ff_cold_slow_logic, which pairs the
+clock chain at ff with the controller's dec setup at ss. That pairing cannot
+occur on one die, and it stays listed (doc/design_review.rst, R12). The
+terminal voltages of the track bench miss there as at the corners (2.022 V
+for the sampler at sf_cold), and at sf_cold with an input common mode of
+0.9 V the lowest top plate reaches -0.315 V against -0.3 V (listed in
+signoff/pending). doc/crossings.rst does not carry the track rows'
+verdicts, which that figure comes from. The conv16 runs were started a
+point at a time in the folders that benches/crossings.py reads, and the
+other benches by crossings.py itself, in about 30 minutes on 8 cores. The
+crossings are not part of CI. `make supplies-ff-hot` runs the supplies
+bench at fast process, 1.71 V and 85 C, where an input at -0.2 V draws
+12.2 uA in conversion against 10 uA (listed in signoff/pending). The worst
+conversion time at each corner and crossing point is plotted in
+doc/conversion_time.png.
 
 ### 1.2 Drawn core
 
 lt_comparator, lt_valid and lt_delay are drawn by layout/lt_core.py and
 checked in signoff/lt_core.toml: zero DRC errors in KLayout's deck and
 Magic's full rules, an LVS match, and one row on each block with its
-extracted netlist. The table below gives the figures of `signoff run
-signoff/lt_core.toml` in the same CI run, which ended in SIGNOFF PASS.
+extracted netlist, with the kit buffers that load the cells extracted too.
+The table below gives the figures of `signoff sim` runs of its benches on
+commit 1949406. `signoff run signoff/lt_core.toml` ended in SIGNOFF PASS in
+the CI run of fa06c34, before the kit buffers were extracted.
 
 | figure | limit | value | where | netlist |
 |---|---|---|---|---|
