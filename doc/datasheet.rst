@@ -63,10 +63,10 @@ The pins of the top level (lt_adc) are listed in the table below.
      - 1.6 V reference from the board, with 1 nF of damped decap on chip
    * - VINP, VINN
      - analog in
-     - differential input, 3.2 Vpp differential full scale, common mode VREF/2 +/- 0.1 V (section 10 gives what runs where)
+     - differential input, 3.2 Vpp differential full scale, common mode VREF/2; at VREF/2 + 0.1 V the converter fails at ss_cold (section 10)
    * - SAMPLE
      - in
-     - sample clock, high while the input is tracked, the falling edge samples
+     - sample clock, high while the input is tracked, the falling edge samples. SAMPLE must stay low for at least the conversion time (at most 70 ns), so at 10 MS/s it is high for at most 30 ns. The converter is characterised with SAMPLE high for 25 ns.
    * - RST_N
      - in
      - reset, active low
@@ -132,6 +132,11 @@ taken without it is not valid. The converter benches open with such a phase
 (SAMPLE low from 2 to 12 ns in conv16), and the start-up bench gives the
 bootstrap's charging time (section 5.2).
 
+Until VCM has settled through its 200 kohm strings, which takes longer than
+the delay-cell bias start-up, conversions are not valid: they read off their
+steady codes, and at ss_cold they are cut with LATE set. The time to the
+first valid conversion is not characterised.
+
 3. Operation
 ============
 
@@ -153,8 +158,9 @@ SAMPLE rising stops the loop, turns the drivers off, shorts the top plates to
 each other and to VDD/2, and only then closes the input switches, first with
 their gates at about 0.8 VDD, and then boosted once the plates follow the
 input. DONE falls
-with SAMPLE rising. DOUT and LATE hold until the next word is loaded, so the
-host can read them at any time in that interval.
+with SAMPLE rising. DOUT and LATE hold until the next word is loaded, and
+the host reads them in that interval, not on the rising edge of DONE
+(section 4).
 
 3.2 Transfer function
 ---------------------
@@ -191,7 +197,8 @@ first conversion after RST_N rises starts at the next falling edge of SAMPLE.
 The delay-cell bias has its own start-up circuit and settles within the
 time given in section 5.2. The bootstrap capacitors charge while SAMPLE is
 low, so the first sample after power-up needs SAMPLE low for at least 10 ns
-before it (section 2.2).
+before it, and conversions are not valid until VCM has settled (section
+2.2).
 
 4. Timing
 =========
@@ -221,22 +228,17 @@ at 50 % from the SAMPLE source.
    * - conversion time, tt / ss_cold / ss_hot / ff_cold
      - 42.1 / 65.0 / 61.8 / 30.1 ns
      - at most 70 ns
-   * - SAMPLE high time in the converter benches
-     - 25 ns at 10 MS/s, 20 ns at 12.5 MS/s
-     -
    * - SAMPLE rising to DONE falling, tt
      - 1.42 ns
-     -
-   * - DOUT edges ahead of DONE rising at the pins, tt
-     - 0.11 ns
      -
    * - SAMPLE rising to LATE rising on a cut conversion, tt
      - 1.28 ns
      -
 
-DOUT and DONE leave the controller on the same edge. The margin of DOUT over
-DONE is measured at tt only, so the host should read DOUT after DONE has
-risen rather than on the rising edge itself.
+DOUT bits can settle after DONE rises, at every corner, and the d_cosim view
+does not show it, because it gives every output the same delay. The rising
+edge of DONE must not latch DOUT. DOUT holds until the next word is loaded
+(section 3.1), so the host reads it later in that interval.
 
 The worst conversion time at each corner and at each crossing point of
 section 5.5 is plotted below (doc/conversion_time.py, with the figures typed
@@ -869,10 +871,10 @@ The following is not verified or not met.
   5.3, design notes 6.5 and 6.6). Both rows are in signoff/pending.
 * At fast process and 85 C an input at -0.2 V draws 12.2 uA in conversion,
   against 10 uA (section 5.7); the CI corners read 0.45 uA at most.
-* Conversion rows run at an input common mode of 0.8 V only. The sampler's
-  track rows run at 0.7, 0.8 and 0.9 V, and every deck that sets the input
-  common mode takes it as a parameter, but conversion at the ends of the
-  window, and the comparator over its common-mode range, are not shown yet.
+* Conversion rows run at an input common mode of 0.8 V only. At ss_cold an
+  input common mode of 0.9 V fails the comparator decision row (over 2 ns at
+  1 mV) and the conversion-time row (over 70 ns), design review G2.
+  Conversion at 0.7 V is not run.
 * At ss_cold the conversion overruns the 60 ns window of the 12.5 MS/s
   stretch (65.0 ns), so those words are cut with LATE set, and at ss_hot
   (61.8 ns) they finish with no margin (section 4).
@@ -882,7 +884,11 @@ The following is not verified or not met.
 * The long converter runs are at xtrtol 3, which puts 4 of 64 codes one off
   against a run at reltol 1e-4 (design notes 2.14).
 * The crossing point ff_cold_slow_logic gives wrong codes (section 5.5).
-* The margin of DOUT over DONE is measured at tt only (section 4).
+* DOUT bits can settle after DONE rises at every corner, which the d_cosim
+  view does not show, so the rising edge of DONE must not latch DOUT
+  (section 4).
+* The time from power-up to the first valid conversion is not
+  characterised (section 2.2).
 * The sampler, drivers and arrays are not drawn, so their parasitics are
   estimated wire loads, and the isolated p-well of the bootstrap's turn-off
   NMOS has no well diode in the netlist (design notes 6.4). The drawn cells

@@ -12,7 +12,8 @@ A review of the finished converter added G1 to G8, and a review of the plan
 revised after it H1 to H5; the front end (bootstrapped sampler, larger unit
 capacitor, ratings) answers those that it can, and the rest are left to the
 later steps named in their rows. K1 came from simulating the kit's standard
-cells from their layout.
+cells from their layout, and D1 collects datasheet statements that misled a
+host.
 The table below
 gives each finding with its failing case, its severity, the fix or the
 reason for none, the test or run that covers it and its state. Figures are
@@ -370,7 +371,9 @@ for the crossing points, except where a row says otherwise.
      - None in the logic yet; the datasheet (section 4) tells the host to
        read DOUT after DONE has risen, not on its edge.
      - the timing diagram's conv16 runs at tt only.
-     - open
+     - open in the logic: OpenSTA on the routed block puts the latest DOUT
+       bit 0.41 to 1.64 ns after DONE at the four Liberty corners
+       (build/rtl/sta_*.rpt), and the datasheet's lead is withdrawn (D1)
    * - M1
      - The model bench at ss_cold gives 54.3 to 55.2 dB near Nyquist over
        eight seeds against the 56 dB limit (50.0 dB at worst in the CI run
@@ -545,3 +548,10 @@ for the crossing points, except where a row says otherwise.
      - Clock chain sized on the extracted cells (design notes, 1.17).
      - conv16 at every corner.
      - fixed: 65.0 ns, dec slack 0.114 ns
+   * - D1
+     - The datasheet let a host latch DOUT on DONE, run SAMPLE at 50 % duty,
+       convert before VCM settled and use the whole common-mode window.
+     - medium, the host interface
+     - Datasheet 2, 2.2, 4 and 10 state each limit.
+     - read.
+     - done

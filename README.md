@@ -108,14 +108,18 @@ Rows that are not met, and parts of the specification that are not built
 yet, are listed in signoff/pending with their reasons and figures: the
 terminal voltages of the sampler and of the drivers when tracking starts
 (doc/design_notes.rst 6.5 and 6.6), the pin current at fast process and
-85 C, and the CPU per conversion. The conversion rows run at an input common
-mode of 0.8 V only. At ss_cold and 12.5 MS/s every conversion overruns its
-window and is cut with LATE set, although the stretch row is met, and at
-ss_hot the words finish with no margin (doc/design_review.rst, G4). The long converter runs are at xtrtol 3,
-which puts 4 of 64 codes one off against a run at reltol 1e-4
-(doc/design_notes.rst, 2.14). After power-up SAMPLE must be low for at
-least 10 ns before the first sample, so that the bootstrap capacitors are
-charged (doc/datasheet.rst, 2.2).
+85 C, and the CPU per conversion. Conversion rows run at an input common
+mode of 0.8 V only. At ss_cold an input common mode of 0.9 V fails the
+comparator decision row (over 2 ns at 1 mV) and the conversion-time row
+(over 70 ns), as doc/design_review.rst records in G2. Conversion at 0.7 V is
+not run. At ss_cold and 12.5 MS/s every conversion overruns its window and
+is cut with LATE set, although the stretch row is met, and at ss_hot the
+words finish with no margin (doc/design_review.rst, G4). The long converter
+runs are at xtrtol 3, which puts 4 of 64 codes one off against a run at
+reltol 1e-4 (doc/design_notes.rst, 2.14). After power-up SAMPLE must be low
+for at least 10 ns before the first sample, so that the bootstrap capacitors
+are charged, and conversions are not valid until VCM has settled through its
+200 kohm strings, a time that is not characterised (doc/datasheet.rst, 2.2).
 
 ### 1.1 Crossing points
 
