@@ -261,7 +261,8 @@ capacitors high) and ff_cold (1.89 V, -40 C, resistors and capacitors low).
 VREF is 1.6 V at every corner. Unless a table names another run, the figures
 are copied from the bench logs of `signoff sim` runs on commit 1949406, one
 bench and corner a run, with the samples that `signoff run` takes on both
-configurations. "Extracted core" means that lt_comparator, lt_valid and lt_delay are
+configurations. The CI run of commit c31f299 (.ci/run in a clean clone with
+an empty HOME) gave the same figures. "Extracted core" means that lt_comparator, lt_valid and lt_delay are
 simulated from the netlists extracted from their layout, with capacitance
 only. The kit's standard cells around the controller and in the pin models
 are simulated from the kit's layout, extracted in the same way, and every
@@ -878,8 +879,8 @@ The following is not verified or not met.
 * At ss_cold the conversion overruns the 60 ns window of the 12.5 MS/s
   stretch (65.0 ns), so those words are cut with LATE set, and at ss_hot
   (61.8 ns) they finish with no margin (section 4).
-* A simulated conversion costs 27.8 s of CPU in the CI run of fa06c34
-  against a budget of 10 s. That run took 27.9 minutes and 146.8
+* A simulated conversion costs 23.3 s of CPU in the CI run of c31f299
+  against a budget of 10 s. That run took 29.6 minutes and 146.7
   CPU-minutes, inside the 30 and 150 allowed but with little margin.
 * The long converter runs are at xtrtol 3, which puts 4 of 64 codes one off
   against a run at reltol 1e-4 (design notes 2.14).

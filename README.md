@@ -50,10 +50,9 @@ and estimated wire loads, and the controller runs in d_cosim with the
 routed delays of the corner's Liberty. The figures are copied from the
 bench logs of `signoff sim` runs on commit 1949406, one bench and corner a
 run, with the samples that `signoff run signoff/lizard-tick.toml` takes.
-The controller, fault and CI rows are from the CI run of commit fa06c34
-(`.ci/run` in a clean clone with an empty HOME), which the kit cells do not
-touch, except for the CPU per conversion, which is from the sine64 run of
-1949406.
+The CI run of commit c31f299 (`.ci/run` in a clean clone with an empty
+HOME) gave the same figures, and the controller, fault, CPU and CI rows are
+from it.
 The worst corner is named where a row runs at all four; the track rows run
 at input common modes of 0.7, 0.8 and 0.9 V at every corner.
 
@@ -93,9 +92,9 @@ at input common modes of 0.7, 0.8 and 0.9 V at every corner.
 | hold slack of the routed controller, 5 % derate | at least 0 ns | +0.257 ns | fast | OpenROAD, sky130hd |
 | route violations | 0 | 0 | | OpenROAD, sky130hd |
 | planted faults caught (four circuit, one layout, one logic) | 6 of 6 | 6 | | signoff faults |
-| CPU per simulated conversion (budget 10 s) | | 27.6 s | tt | sine64, four chunk runs beside the other benches on 8 cores, xtrtol 3 |
-| CI wall time (limit 30 min on 8 cores) | | 1672 s (27.9 min) | | .ci/run |
-| CI CPU time (limit 150 min) | | 8809 s (146.8 min) | | .ci/run |
+| CPU per simulated conversion (budget 10 s) | | 23.3 s | tt | sine64, four chunk runs beside the corner runs on 8 cores, xtrtol 3 |
+| CI wall time (limit 30 min on 8 cores) | | 1774 s (29.6 min) | | .ci/run |
+| CI CPU time (limit 150 min) | | 8801 s (146.7 min) | | .ci/run |
 
 The model's agreement is the
 difference of the model, with its noise terms off, and the transistors on
@@ -153,7 +152,7 @@ Magic's full rules, an LVS match, and one row on each block with its
 extracted netlist, with the kit buffers that load the cells extracted too.
 The table below gives the figures of `signoff sim` runs of its benches on
 commit 1949406. `signoff run signoff/lt_core.toml` ended in SIGNOFF PASS in
-the CI run of fa06c34, before the kit buffers were extracted.
+the CI run of c31f299, with the same figures.
 
 | figure | limit | value | where | netlist |
 |---|---|---|---|---|
@@ -176,8 +175,8 @@ spectrum to doc/sine64_spectrum.png:
 
 It ends with exit 0 once the record and its spectrum are made, and prints
 signoff's rows as they stand, model_agreement among them. In a fresh clone
-of f82865e with an empty HOME it ended with exit 0 in 386 s on 8 cores,
-set-up and the build included, with the figures of the CI run (60.33 dB).
+of c31f299 with an empty HOME it ended with exit 0 in 504 s on 8 cores,
+set-up and the build included, with the figures of the CI run (60.69 dB).
 
 The test command runs the measurement and controller tests, then `signoff
 run` on every configuration in signoff/, and fails if any configuration
