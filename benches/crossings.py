@@ -23,8 +23,8 @@ ROOT     = Path(__file__).resolve().parent.parent
 CONFIG   = "signoff/crossings/lizard-tick-crossings.toml"
 BENCHES  = ["comp_delay", "comp_noise", "startup", "track", "settle", "lag", "mismatch", "conv16"]
 OUT      = ROOT / "build" / "crossings"
-FIGURES  = re.compile(r"^(\w+) (\w+)(?: (\w+=[\d.]+))?: (.*)$")
-ROW      = re.compile(r"^row (\w+), (.+?): (.*) at (\w+)(?: (\w+=[\d.]+))?$")
+FIGURES  = re.compile(r"^(\w+) (\w+)(?: (\w+=[\d.]+|mismatch))?: (.*)$")
+ROW      = re.compile(r"^row (\w+), (.+?): (.*) at (\w+)(?: (\w+=[\d.]+))?((?: sample \d+)?(?:[;,] .*)?)$")
 
 
 def crossing_corners():
@@ -74,9 +74,12 @@ def read_log(bench, corner, log):
                 name, _, value = pair.partition("=")
                 figures[(condition, name)] = value
             continue
+        if not line.startswith("row "):
+            continue
         found = ROW.match(line)
-        if found:
-            rows.append((found.group(1), found.group(2), found.group(3), found.group(5) or ""))
+        if not found:
+            raise SystemExit(f"{log}: row line not understood: {line}")
+        rows.append((found.group(1), found.group(2), found.group(3) + found.group(6), found.group(5) or ""))
     return figures, rows
 
 

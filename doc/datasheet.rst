@@ -262,9 +262,9 @@ VREF is 1.6 V at every corner. Unless a table names another run, the figures
 are copied from the bench logs of `signoff sim` runs on commit 1949406, one
 bench and corner a run, with the samples that `signoff run` takes on both
 configurations. The CI run of commit c31f299 (.ci/run in a clean clone with
-an empty HOME) gave the same figures. "Extracted core" means that lt_comparator, lt_valid and lt_delay are
-simulated from the netlists extracted from their layout, with capacitance
-only. The kit's standard cells around the controller and in the pin models
+an empty HOME) gave the same figures. "Extracted core" means that
+lt_comparator, lt_valid and lt_delay are simulated from the netlists
+extracted from their layout, with capacitance only. The kit's standard cells around the controller and in the pin models
 are simulated from the kit's layout, extracted in the same way, and every
 other block is a SPICE schematic of kit devices with junction areas and
 estimated wire loads. The controller runs in d_cosim with the routed

@@ -525,6 +525,19 @@ only move the time points. conv16, sine64 and settle now take pivrel 1e-2,
 and settle keeps its gmin. Neither figure moved beyond the scatter of the
 runs that did not stop (0.0307 LSB in the CI run of a331f1c; 0.846 LSB).
 
+2.16 Crossing verdicts dropped from the document
+------------------------------------------------
+benches/crossings.py read a row's verdict only when the line ended after
+its corner and condition. signoff sim ends the lines of rows with several
+runs at a point (track's three common modes, mismatch's eight seeds) with a
+summary, and mismatch prints its figures under the condition "mismatch", so
+doc/crossings.rst carried neither. The lowest top plate at sf_cold with
+vcm_in 0.9, -0.313 V against -0.3 V in the run of 459c393, was therefore
+not seen. The script now keeps the summary with the verdict, reads the
+mismatch figures, and stops on a row line that it cannot read
+(tests/test_crossings.py). doc/crossings.rst was written again from the
+logs of the runs of 1949406, with no new simulation.
+
 3. Layout
 =========
 

@@ -264,7 +264,7 @@ for the crossing points, except where a row says otherwise.
      - None. The clock chain and the controller's flops share one die and
        its process. Moving the clock later to cover the pairing would
        lengthen every decision at ss_cold, where the conversion takes
-       57.3 ns against the 60 ns of 12.5 MS/s (design notes, 1.15).
+       65.0 ns against the 70 ns limit (design notes, 1.15 and 1.17).
      - conv16 at ff_cold_slow_logic (doc/crossings.rst).
      - listed miss of the crossings, outside CI: conv_error 370 LSB and
        conv_dec_slack -0.056 ns with the kit cells extracted

@@ -134,10 +134,9 @@ occur on one die, and it stays listed (doc/design_review.rst, R12). The
 terminal voltages of the track bench miss there as at the corners (2.022 V
 for the sampler at sf_cold), and at sf_cold with an input common mode of
 0.9 V the lowest top plate reaches -0.315 V against -0.3 V (listed in
-signoff/pending). doc/crossings.rst does not carry the track rows'
-verdicts, which that figure comes from. The conv16 runs were started a
-point at a time in the folders that benches/crossings.py reads, and the
-other benches by crossings.py itself, in about 30 minutes on 8 cores. The
+signoff/pending). The conv16 runs were started a point at a time in the
+folders that benches/crossings.py reads, and the other benches by
+crossings.py itself, in about 30 minutes on 8 cores. The
 crossings are not part of CI. `make supplies-ff-hot` runs the supplies
 bench at fast process, 1.71 V and 85 C, where an input at -0.2 V draws
 12.2 uA in conversion against 10 uA (listed in signoff/pending). The worst
