@@ -261,7 +261,7 @@ capacitors high) and ff_cold (1.89 V, -40 C, resistors and capacitors low).
 VREF is 1.6 V at every corner. Unless a table names another run, the figures
 are copied from the bench logs of `signoff sim` runs on commit 1949406, one
 bench and corner a run, with the samples that `signoff run` takes on both
-configurations. The CI run of commit c31f299 (.ci/run in a clean clone with
+configurations. The CI run of commit aabfa48 (.ci/run in a clean clone with
 an empty HOME) gave the same figures. "Extracted core" means that
 lt_comparator, lt_valid and lt_delay are simulated from the netlists
 extracted from their layout, with capacitance only. The kit's standard cells around the controller and in the pin models
@@ -412,8 +412,9 @@ operating point, integrated over 1/(2 t_int), because ngspice has no
 periodic noise analysis.
 
 The drawn cells are also checked alone in signoff/lt_core.toml, at tt and
-the two process extremes, and passed DRC and LVS in the same CI run. Their
-figures with the extracted cells are given in the table below.
+the two process extremes, and passed DRC and LVS in the CI run named
+above. Their figures with the extracted cells, from `signoff sim` runs on
+commit 1949406, are given in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -729,7 +730,7 @@ The power sum and the model agree within 0.2 dB at both corners, so the
 terms are close to independent. Quantisation now dominates, and the
 sampler's held error, which was 1.64 mV at ss_cold with the transmission
 gates, is 0.11 mV. At tt the transistor record of 64 samples gives 60.7 dB
-in the same CI run, against 61.6 dB for the model with its noise terms off
+in the same runs, against 61.6 dB for the model with its noise terms off
 on the same samples and instants (sine64.sndr_delta_db, 0.95 dB). No late
 conversion occurs in any of these records.
 
@@ -879,9 +880,11 @@ The following is not verified or not met.
 * At ss_cold the conversion overruns the 60 ns window of the 12.5 MS/s
   stretch (65.0 ns), so those words are cut with LATE set, and at ss_hot
   (61.8 ns) they finish with no margin (section 4).
-* A simulated conversion costs 23.3 s of CPU in the CI run of c31f299
-  against a budget of 10 s. That run took 29.6 minutes and 146.7
-  CPU-minutes, inside the 30 and 150 allowed but with little margin.
+* A simulated conversion costs 19.8 s of CPU in the CI run of aabfa48
+  against a budget of 10 s. That run took 25.7 minutes and 124.6
+  CPU-minutes, inside the 30 and 150 allowed; the run of c31f299, with the
+  same benches, took 29.6 minutes and 146.7 CPU-minutes, so the margin is
+  small.
 * The long converter runs are at xtrtol 3, which puts 4 of 64 codes one off
   against a run at reltol 1e-4 (design notes 2.14).
 * The crossing point ff_cold_slow_logic gives wrong codes (section 5.5).

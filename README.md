@@ -50,7 +50,7 @@ and estimated wire loads, and the controller runs in d_cosim with the
 routed delays of the corner's Liberty. The figures are copied from the
 bench logs of `signoff sim` runs on commit 1949406, one bench and corner a
 run, with the samples that `signoff run signoff/lizard-tick.toml` takes.
-The CI run of commit c31f299 (`.ci/run` in a clean clone with an empty
+The CI run of commit aabfa48 (`.ci/run` in a clean clone with an empty
 HOME) gave the same figures, and the controller, fault, CPU and CI rows are
 from it.
 The worst corner is named where a row runs at all four; the track rows run
@@ -92,9 +92,9 @@ at input common modes of 0.7, 0.8 and 0.9 V at every corner.
 | hold slack of the routed controller, 5 % derate | at least 0 ns | +0.257 ns | fast | OpenROAD, sky130hd |
 | route violations | 0 | 0 | | OpenROAD, sky130hd |
 | planted faults caught (four circuit, one layout, one logic) | 6 of 6 | 6 | | signoff faults |
-| CPU per simulated conversion (budget 10 s) | | 23.3 s | tt | sine64, four chunk runs beside the corner runs on 8 cores, xtrtol 3 |
-| CI wall time (limit 30 min on 8 cores) | | 1774 s (29.6 min) | | .ci/run |
-| CI CPU time (limit 150 min) | | 8801 s (146.7 min) | | .ci/run |
+| CPU per simulated conversion (budget 10 s) | | 19.8 s | tt | sine64, four chunk runs beside the corner runs on 8 cores, xtrtol 3 |
+| CI wall time (limit 30 min on 8 cores) | | 1539 s (25.7 min) | | .ci/run |
+| CI CPU time (limit 150 min) | | 7476 s (124.6 min) | | .ci/run |
 
 The model's agreement is the
 difference of the model, with its noise terms off, and the transistors on
@@ -107,18 +107,19 @@ Rows that are not met, and parts of the specification that are not built
 yet, are listed in signoff/pending with their reasons and figures: the
 terminal voltages of the sampler and of the drivers when tracking starts
 (doc/design_notes.rst 6.5 and 6.6), the pin current at fast process and
-85 C, and the CPU per conversion. Conversion rows run at an input common
-mode of 0.8 V only. At ss_cold an input common mode of 0.9 V fails the
-comparator decision row (over 2 ns at 1 mV) and the conversion-time row
-(over 70 ns), as doc/design_review.rst records in G2. Conversion at 0.7 V is
-not run. At ss_cold and 12.5 MS/s every conversion overruns its window and
-is cut with LATE set, although the stretch row is met, and at ss_hot the
-words finish with no margin (doc/design_review.rst, G4). The long converter
-runs are at xtrtol 3, which puts 4 of 64 codes one off against a run at
-reltol 1e-4 (doc/design_notes.rst, 2.14). After power-up SAMPLE must be low
-for at least 10 ns before the first sample, so that the bootstrap capacitors
-are charged, and conversions are not valid until VCM has settled through its
-200 kohm strings, a time that is not characterised (doc/datasheet.rst, 2.2).
+85 C, the CPU per conversion and the input common-mode window. Conversion
+rows run at an input common mode of 0.8 V only. At ss_cold an input common
+mode of 0.9 V fails the comparator decision row (over 2 ns at 1 mV) and the
+conversion-time row (over 70 ns), as doc/design_review.rst records in G2.
+Conversion at 0.7 V is not run. At ss_cold and 12.5 MS/s every conversion
+overruns its window and is cut with LATE set, although the stretch row is
+met, and at ss_hot the words finish with no margin (doc/design_review.rst,
+G4). The long converter runs are at xtrtol 3, which puts 4 of 64 codes one
+off against a run at reltol 1e-4 (doc/design_notes.rst, 2.14). After
+power-up SAMPLE must be low for at least 10 ns before the first sample, so
+that the bootstrap capacitors are charged, and conversions are not valid
+until VCM has settled through its 200 kohm strings, a time that is not
+characterised (doc/datasheet.rst, 2.2).
 
 ### 1.1 Crossing points
 
@@ -151,7 +152,7 @@ Magic's full rules, an LVS match, and one row on each block with its
 extracted netlist, with the kit buffers that load the cells extracted too.
 The table below gives the figures of `signoff sim` runs of its benches on
 commit 1949406. `signoff run signoff/lt_core.toml` ended in SIGNOFF PASS in
-the CI run of c31f299, with the same figures.
+the CI run of aabfa48, with the same figures.
 
 | figure | limit | value | where | netlist |
 |---|---|---|---|---|
@@ -174,7 +175,7 @@ spectrum to doc/sine64_spectrum.png:
 
 It ends with exit 0 once the record and its spectrum are made, and prints
 signoff's rows as they stand, model_agreement among them. In a fresh clone
-of c31f299 with an empty HOME it ended with exit 0 in 504 s on 8 cores,
+of aabfa48 with an empty HOME it ended with exit 0 in 465 s on 8 cores,
 set-up and the build included, with the figures of the CI run (60.69 dB).
 
 The test command runs the measurement and controller tests, then `signoff
